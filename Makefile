@@ -1,0 +1,66 @@
+# pucsarcal build and test targets
+
+NGSPICE  ?= ngspice
+IVERILOG ?= iverilog
+VVP      ?= vvp
+YOSYS    ?= yosys
+
+RTL := rtl/sar_controller.sv
+
+COSIM_DIR := build/cosim
+COSIM_LIB := $(COSIM_DIR)/sar_controller_cosim.so
+COSIM_OBJ := $(COSIM_DIR)/sar_controller_cosim_obj_dir
+RTL_DIR   := build/rtl
+
+.PHONY: cosim cosim-smoke rtl-test rtl-synth
+
+# controller library for d_cosim
+cosim: $(COSIM_LIB)
+
+# vlnggen names the library after the first argument ending in .v, so the wrapper is copied under that name.
+# It exits with status 0 even when Verilator fails, so the library and headers are checked afterwards.
+$(COSIM_LIB): sim/sar_controller_cosim.sv $(RTL)
+	@echo "cosim: building $@"
+	rm -rf $(COSIM_DIR)
+	mkdir -p $(COSIM_DIR)
+	cp sim/sar_controller_cosim.sv $(COSIM_DIR)/sar_controller_cosim.v
+	cd $(COSIM_DIR) && $(NGSPICE) vlnggen -- -sv --top-module sar_controller_cosim \
+	    sar_controller_cosim.v $(CURDIR)/$(RTL) > vlnggen.log 2>&1
+	@if [ ! -f $@ ]; then tail -30 $(COSIM_DIR)/vlnggen.log; echo "cosim: FAILED, no $@"; exit 1; fi
+	@if grep -q -- '-march=native' $(COSIM_DIR)/vlnggen.log; then \
+	    rm -f $@; echo "cosim: FAILED, -march=native in the build"; exit 1; fi
+	@$(MAKE) --no-print-directory cosim-ports || (rm -f $@; exit 1)
+	@echo "cosim: $@ built"
+
+# Check the port order that the decks rely on (see the wrapper).
+.PHONY: cosim-ports
+cosim-ports:
+	@ports() { grep -o 'VL_DATA([^)]*)' $$1 | sed 's/^VL_DATA([0-9]*,//; s/)$$//' | tr '\n' ' '; }; \
+	inputs=$$(ports $(COSIM_OBJ)/inputs.h); \
+	outputs=$$(ports $(COSIM_OBJ)/outputs.h); \
+	inouts=$$(ports $(COSIM_OBJ)/inouts.h); \
+	echo "cosim: inputs [$$inputs] outputs [$$outputs] inouts [$$inouts]"; \
+	if [ "$$inputs" != "in,2,0 " ] || [ "$$outputs" != "status,15,0 drive,30,0 " ] || [ -n "$$inouts" ]; then \
+	    echo "cosim: FAILED, port order differs from [in,2,0] [status,15,0 drive,30,0]; fix the decks and the wrapper"; \
+	    exit 1; \
+	fi
+
+# d_cosim smoke test, port order and timing through ngspice
+cosim-smoke: $(COSIM_LIB)
+	$(NGSPICE) -b tests/rtl/sar_controller_cosim_smoke.cir > $(COSIM_DIR)/smoke.log 2>&1 \
+	    || (grep -E 'FAIL|passed' $(COSIM_DIR)/smoke.log; exit 1)
+	@grep -E 'cal_done after|passed' $(COSIM_DIR)/smoke.log
+
+# controller testbench in Icarus
+rtl-test:
+	@mkdir -p $(RTL_DIR)
+	$(IVERILOG) -g2012 -Wall -Wno-timescale -o $(RTL_DIR)/sar_controller_tb.vvp \
+	    tests/rtl/sar_controller_tb.sv $(RTL)
+	$(VVP) -N $(RTL_DIR)/sar_controller_tb.vvp
+
+# synthesis check, no latches allowed
+rtl-synth:
+	@mkdir -p $(RTL_DIR)
+	$(YOSYS) -q -l $(RTL_DIR)/synth.log -p "read_slang $(RTL); synth -top sar_controller; \
+	    select -assert-none t:\$$*latch* t:\$$_DLATCH*; stat"
+	@echo "rtl-synth: no latches"

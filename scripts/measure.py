@@ -1,0 +1,178 @@
+"""Measurements that the converter's benches make on their simulation records."""
+
+import math
+
+
+class MeasureError(Exception):
+    """A record that cannot give the figure asked of it."""
+
+
+LSB_VOLTS = 1.6 / 1024
+IDEAL_MIDPOINT = 511.5
+
+
+def read_wrdata(path, names):
+    """Columns of an ngspice wrdata file, as {name: [values]} with 'time' first.
+
+    wrdata writes a time column before every vector, so a file of N vectors has 2N numbers a row.
+    """
+    columns = {"time": []}
+    columns.update({name: [] for name in names})
+    try:
+        text = open(path).read()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from None
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        if len(words) != 2 * len(names):
+            raise MeasureError(f"{path}:{number}: {len(words)} numbers where {2 * len(names)} were expected")
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: unreadable number in '{line.strip()}'") from None
+        columns["time"].append(values[0])
+        for index, name in enumerate(names):
+            columns[name].append(values[2 * index + 1])
+    if len(columns["time"]) < 2:
+        raise MeasureError(f"{path} holds no record")
+    if any(later <= earlier for earlier, later in zip(columns["time"], columns["time"][1:])):
+        raise MeasureError(f"{path}: time does not rise")
+    return columns
+
+
+def value_at(times, values, when):
+    """Linear interpolation of a sampled signal at one time inside the record."""
+    if not times[0] <= when <= times[-1]:
+        raise MeasureError(f"time {when:.4g} s lies outside the record ({times[0]:.4g} to {times[-1]:.4g} s)")
+    low, high = 0, len(times) - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if times[middle] <= when:
+            low = middle
+        else:
+            high = middle
+    span = times[high] - times[low]
+    share = 0.0 if span == 0 else (when - times[low]) / span
+    return values[low] + share * (values[high] - values[low])
+
+
+def rising_edges(times, values, threshold):
+    """Times at which a signal crosses the threshold going up, interpolated."""
+    edges = []
+    for index in range(1, len(times)):
+        before, after = values[index - 1], values[index]
+        if before < threshold <= after:
+            share = (threshold - before) / (after - before)
+            edges.append(times[index - 1] + share * (times[index] - times[index - 1]))
+    return edges
+
+
+def code_at(record, bits, when, threshold):
+    """The integer that logic levels of named bit columns (msb first) hold at one time."""
+    code = 0
+    for name in bits:
+        code = 2 * code + (value_at(record["time"], record[name], when) > threshold)
+    return code
+
+
+def best_fit_line(inputs, codes):
+    """Least-squares line through (input, code): slope, intercept and the worst distance from it."""
+    if len(inputs) != len(codes) or len(inputs) < 3:
+        raise MeasureError("a best-fit line needs three or more points, each with an input and a code")
+    count = len(inputs)
+    mean_x = sum(inputs) / count
+    mean_y = sum(codes) / count
+    spread = sum((x - mean_x) ** 2 for x in inputs)
+    if spread == 0:
+        raise MeasureError("the inputs of a best-fit line must differ")
+    slope = sum((x - mean_x) * (y - mean_y) for x, y in zip(inputs, codes)) / spread
+    intercept = mean_y - slope * mean_x
+    worst = max((y - (intercept + slope * x) for x, y in zip(inputs, codes)), key=abs)
+    return slope, intercept, worst
+
+
+def gain_and_offset(inputs_volts, codes):
+    """Gain error in percent and offset error in LSB of the best-fit line against the ideal transfer."""
+    slope, intercept, worst = best_fit_line(inputs_volts, codes)
+    gain_pct = 100.0 * (slope * LSB_VOLTS - 1.0)
+    offset_lsb = intercept - IDEAL_MIDPOINT
+    return gain_pct, offset_lsb, worst
+
+
+def mean_code_shift(quiet_codes, disturbed_codes):
+    """Mean code with the disturbance less the mean code without it, in LSB."""
+    if not quiet_codes or not disturbed_codes:
+        raise MeasureError("a code shift needs codes with and without the disturbance")
+    return sum(disturbed_codes) / len(disturbed_codes) - sum(quiet_codes) / len(quiet_codes)
+
+
+def bridge_error(return_step, known_step, known_weight=16.0):
+    """Bridge error in LSB from the top-plate step of the calibration's return edge.
+
+    The return edge of pattern A moves the top-plate difference by (one MSB unit - LSB-side total), so it reads
+    as the bridge error once scaled by a move of known weight made on the same array.
+    """
+    if known_step == 0 or math.isnan(known_step) or math.isnan(return_step):
+        raise MeasureError("the known step is zero or missing, so the bridge error has no scale")
+    return known_weight * return_step / abs(known_step)
+
+
+def residue_quarters(decisions, steering=None):
+    """The calibration's residue estimate in quarter LSB from its eight decisions (1 = residue positive).
+
+    The first two moves follow steering where it is given (polarity B repeats polarity A's MSB-side moves).
+    """
+    if len(decisions) != 8 or any(bit not in (0, 1) for bit in decisions):
+        raise MeasureError(f"a residue takes eight decisions of 0 or 1, not {decisions}")
+    used = list(decisions)
+    if steering is not None:
+        used[0:2] = steering[0:2]
+    weights = (64, 32, 32, 16, 8, 4, 2, 1)
+    return sum(weight * (1 if bit else -1) for weight, bit in zip(weights, used))
+
+
+def sine_fit(phases, codes):
+    """Least-squares fit of a + b sin(phase) + c cos(phase) at known phases: the coefficients and the worst error."""
+    if len(phases) != len(codes) or len(codes) < 4:
+        raise MeasureError("a sine fit needs four or more samples, each with a phase and a code")
+    rows = [(1.0, math.sin(phase), math.cos(phase)) for phase in phases]
+    normal = [[sum(row[i] * row[j] for row in rows) for j in range(3)] for i in range(3)]
+    right = [sum(row[i] * code for row, code in zip(rows, codes)) for i in range(3)]
+    coefficients = _solve3(normal, right)
+    errors = [code - sum(c * r for c, r in zip(coefficients, row)) for row, code in zip(rows, codes)]
+    return coefficients, max(errors, key=abs)
+
+
+def _solve3(matrix, right):
+    """Gaussian elimination with partial pivoting on a 3 x 3 system."""
+    system = [list(row) + [value] for row, value in zip(matrix, right)]
+    for column in range(3):
+        pivot = max(range(column, 3), key=lambda row: abs(system[row][column]))
+        if abs(system[pivot][column]) < 1e-12:
+            raise MeasureError("the sine fit is singular: the phases do not spread over the cycle")
+        system[column], system[pivot] = system[pivot], system[column]
+        for row in range(3):
+            if row != column:
+                factor = system[row][column] / system[column][column]
+                system[row] = [a - factor * b for a, b in zip(system[row], system[column])]
+    return [system[row][3] / system[row][row] for row in range(3)]
+
+
+CLOCK_PERIOD = 1 / 576e3
+
+
+def conversions(record, bits, period=CLOCK_PERIOD, threshold=0.6):
+    """Codes of the finished conversions: (time valid rose, code read a quarter period later)."""
+    found = []
+    for rise in rising_edges(record["time"], record["valid"], threshold):
+        when = rise + period / 4
+        if when <= record["time"][-1]:
+            found.append((rise, code_at(record, bits, when, threshold)))
+    return found
+
+
+def clocks_between(start, end, period=CLOCK_PERIOD):
+    """Elapsed clocks between two times."""
+    return (end - start) / period

@@ -1,0 +1,180 @@
+"""Known answers for the benches' measurements."""
+
+import math
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
+import measure  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+def test_read_wrdata_pairs_columns():
+    record = measure.read_wrdata(os.path.join(CASES, "wrdata_two_signals.txt"), ["a", "b"])
+    assert record["time"] == [0.0, 1e-6, 2e-6]
+    assert record["a"] == [0.0, 0.6, 1.2]
+    assert record["b"] == [1.2, 0.6, 0.0]
+
+
+def test_read_wrdata_garbled_fails():
+    with pytest.raises(measure.MeasureError, match="unreadable"):
+        measure.read_wrdata(os.path.join(CASES, "wrdata_garbled.txt"), ["a", "b"])
+
+
+def test_read_wrdata_short_row_fails():
+    with pytest.raises(measure.MeasureError, match="expected"):
+        measure.read_wrdata(os.path.join(CASES, "wrdata_two_signals.txt"), ["a", "b", "c"])
+
+
+def test_read_wrdata_missing_file_fails():
+    with pytest.raises(measure.MeasureError, match="cannot read"):
+        measure.read_wrdata(os.path.join(CASES, "no_such_file.txt"), ["a"])
+
+
+def test_rising_edges_interpolate_and_ignore_falls():
+    times = [0, 1, 2, 3, 4]
+    values = [0, 1.2, 1.2, 0, 1.2]
+    assert measure.rising_edges(times, values, 0.6) == pytest.approx([0.5, 3.5])
+
+
+def test_value_at_outside_record_fails():
+    with pytest.raises(measure.MeasureError, match="outside"):
+        measure.value_at([0, 1], [0, 1], 2)
+
+
+def test_code_at_reads_msb_first():
+    record = {"time": [0, 1], "b2": [1.2, 1.2], "b1": [0, 0], "b0": [1.2, 1.2]}
+    assert measure.code_at(record, ["b2", "b1", "b0"], 0.5, 0.6) == 5
+
+
+def test_best_fit_line_known_answer():
+    slope, intercept, worst = measure.best_fit_line([0, 1, 2, 3], [1, 3, 5, 7])
+    assert slope == pytest.approx(2.0)
+    assert intercept == pytest.approx(1.0)
+    assert worst == pytest.approx(0.0, abs=1e-12)
+
+
+def test_best_fit_line_worst_keeps_sign_in_both_orders():
+    # one point 0.9 above the line and one 0.3 below: the worst is the larger, with its sign
+    _, _, high_first = measure.best_fit_line([0, 1, 2, 3, 4], [0, 1.9, 2, 2.7, 4])
+    _, _, low_first = measure.best_fit_line([0, 1, 2, 3, 4], [0, 0.7, 2, 3.9, 4])
+    assert high_first > 0.5
+    assert low_first > 0.5
+    _, _, negative = measure.best_fit_line([0, 1, 2, 3, 4], [0, 0.1, 2, 3.3, 4])
+    assert negative < -0.5
+
+
+def test_best_fit_line_needs_three_points():
+    with pytest.raises(measure.MeasureError):
+        measure.best_fit_line([0, 1], [0, 1])
+
+
+def test_gain_and_offset_of_ideal_transfer_are_zero():
+    inputs = [-0.6, -0.2, 0.25, 0.65]
+    codes = [measure.IDEAL_MIDPOINT + volts / measure.LSB_VOLTS for volts in inputs]
+    gain, offset, worst = measure.gain_and_offset(inputs, codes)
+    assert gain == pytest.approx(0.0, abs=1e-9)
+    assert offset == pytest.approx(0.0, abs=1e-9)
+    assert worst == pytest.approx(0.0, abs=1e-9)
+
+
+def test_gain_and_offset_known_errors():
+    # a span of 95 % of full scale reads as +5.26 % gain, and a shift of +3 codes as +3 LSB
+    inputs = [-0.6, -0.2, 0.25, 0.65]
+    codes = [measure.IDEAL_MIDPOINT + 3 + volts / (0.95 * measure.LSB_VOLTS) for volts in inputs]
+    gain, offset, _ = measure.gain_and_offset(inputs, codes)
+    assert gain == pytest.approx(100 * (1 / 0.95 - 1), rel=1e-6)
+    assert offset == pytest.approx(3.0)
+
+
+def test_mean_code_shift_sign_and_size():
+    assert measure.mean_code_shift([512, 512], [513, 513, 512, 512, 513, 513]) == pytest.approx(2 / 3)
+    assert measure.mean_code_shift([513, 513], [512] * 6) == pytest.approx(-1.0)
+
+
+def test_mean_code_shift_zero_when_unchanged():
+    assert measure.mean_code_shift([512, 512], [512] * 6) == 0
+
+
+def test_mean_code_shift_needs_both_sets():
+    with pytest.raises(measure.MeasureError):
+        measure.mean_code_shift([], [512])
+
+
+def test_bridge_error_scales_by_known_step():
+    # a return step of a quarter of a 16 LSB move is 4 LSB, whichever way the known move went
+    assert measure.bridge_error(0.25e-3, 1e-3) == pytest.approx(4.0)
+    assert measure.bridge_error(0.25e-3, -1e-3) == pytest.approx(4.0)
+    assert measure.bridge_error(-0.5e-3, 1e-3) == pytest.approx(-8.0)
+
+
+def test_bridge_error_without_scale_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.bridge_error(1e-3, 0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.bridge_error(math.nan, 1e-3)
+
+
+def test_residue_quarters_known_answers():
+    assert measure.residue_quarters([1] * 8) == 159
+    assert measure.residue_quarters([0] * 8) == -159
+    # residue just above zero: first decision high, every later one low
+    assert measure.residue_quarters([1, 0, 0, 0, 0, 0, 0, 0]) == 64 - 95
+
+
+def test_residue_quarters_steering_replaces_first_two():
+    own = measure.residue_quarters([0, 0, 1, 1, 1, 1, 1, 1])
+    steered = measure.residue_quarters([0, 0, 1, 1, 1, 1, 1, 1], steering=[1, 1])
+    assert steered - own == 2 * (64 + 32)
+
+
+def test_residue_quarters_garbled_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.residue_quarters([1, 0, 1])
+    with pytest.raises(measure.MeasureError):
+        measure.residue_quarters([1, 0, 1, 0, 1, 0, 1, 2])
+
+
+def test_sine_fit_known_answer():
+    phases = [2 * math.pi * 3 * k / 13 for k in range(13)]
+    codes = [512 + 400 * math.sin(phase + 0.3) for phase in phases]
+    (offset, sine, cosine), worst = measure.sine_fit(phases, codes)
+    assert offset == pytest.approx(512)
+    assert math.hypot(sine, cosine) == pytest.approx(400)
+    assert worst == pytest.approx(0, abs=1e-6)
+
+
+def test_sine_fit_worst_error_in_both_orders():
+    phases = [2 * math.pi * 3 * k / 13 for k in range(13)]
+    base = [512 + 400 * math.sin(phase) for phase in phases]
+    up = list(base)
+    up[4] += 3
+    up[9] -= 1
+    down = list(base)
+    down[4] -= 1
+    down[9] += 3
+    _, worst_up = measure.sine_fit(phases, up)
+    _, worst_down = measure.sine_fit(phases, down)
+    assert 2 < worst_up < 3.1
+    assert 2 < worst_down < 3.1
+
+
+def test_sine_fit_singular_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.sine_fit([0.0] * 6, [1, 2, 3, 4, 5, 6])
+
+
+def test_conversions_read_each_valid_pulse():
+    period = measure.CLOCK_PERIOD
+    times = [k * period / 8 for k in range(200)]
+    valid = [1.2 if 40 <= k < 48 or 136 <= k < 144 else 0.0 for k in range(200)]
+    high = [1.2 if k >= 100 else 0.0 for k in range(200)]
+    low = [0.0] * 200
+    record = {"time": times, "valid": valid, "b1": high, "b0": low}
+    found = measure.conversions(record, ["b1", "b0"], period)
+    assert [code for _, code in found] == [0, 2]
+    assert found[1][0] - found[0][0] == pytest.approx(12 * period, rel=0.02)
+    assert measure.clocks_between(found[0][0], found[1][0], period) == pytest.approx(12, rel=0.02)
