@@ -64,3 +64,24 @@ rtl-synth:
 	$(YOSYS) -q -l $(RTL_DIR)/synth.log -p "read_slang $(RTL); synth -top sar_controller; \
 	    select -assert-none t:\$$*latch* t:\$$_DLATCH*; stat"
 	@echo "rtl-synth: no latches"
+
+# measurement scripts
+.PHONY: measure-test
+measure-test:
+	python3 -m pytest -q tests
+
+# main job: the whole converter at typical, printing its codes
+.PHONY: run
+run: cosim
+	signoff sim signoff/adc.toml convert --corner typical
+
+# every test, then the sign-off of each configuration
+.PHONY: check
+check: measure-test rtl-test rtl-synth cosim cosim-smoke
+	@for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
+	    echo "== signoff run $$config"; \
+	    start=$$(date +%s); \
+	    signoff run $$config || status=$$?; \
+	    echo "== $$config took $$(( $$(date +%s) - start )) s"; \
+	    if [ -n "$${status:-}" ]; then exit $$status; fi; \
+	done

@@ -23,15 +23,6 @@ def decisions(record, preset, period):
             for index in range(8)]
 
 
-def node_range(record, windows):
-    low, high = float("inf"), float("-inf")
-    for start, end in windows:
-        for time, p, n in zip(record["time"], record["lsbp"], record["lsbn"]):
-            if start <= time <= end:
-                low, high = min(low, p, n), max(high, p, n)
-    return low, high
-
-
 def main():
     record = measure.read_wrdata(os.path.join(os.environ.get("SIGNOFF_DIR", "."), "calibration.txt"), NAMES)
     period = measure.CLOCK_PERIOD
@@ -63,10 +54,10 @@ def main():
               f"estimate {(r_a - r_b) / 2:+.2f} LSB, code after {after}")
         print(f"code_pass{number + 1} = {after}")
 
-    # LSB-side nodes while they float
-    windows = [(preset + 1.1 * period, preset + 10 * period - BEFORE_EDGE) for preset in passes]
-    windows.append((verify + 1.1 * period, done[0] - BEFORE_EDGE))
-    low, high = node_range(record, windows)
+    # LSB-side nodes from each return to Vcm until the next preset, where the residue search moves them
+    windows = [(preset + 2.1 * period, preset + 10 * period - BEFORE_EDGE) for preset in passes]
+    windows.append((verify + 2.1 * period, done[0] - BEFORE_EDGE))
+    low, high = measure.extremes_in_windows(record["time"], [record["lsbp"], record["lsbn"]], windows)
     print(f"lsb_node_min_v = {low:.4f}")
     print(f"lsb_node_max_v = {high:.4f}")
 
@@ -80,7 +71,7 @@ def main():
     print(f"return edge at {return_edge * 1e6:.3f} us: {before_return * 1e3:+.4f} mV to {after_return * 1e3:+.4f} mV")
     print(f"16 LSB move at {move_edge * 1e6:.3f} us: {before_move * 1e3:+.4f} mV to {after_move * 1e3:+.4f} mV")
     error = measure.bridge_error(after_return - before_return, after_move - before_move)
-    if not LSB_NODE_RANGE[0] <= low and high <= LSB_NODE_RANGE[1]:
+    if not (LSB_NODE_RANGE[0] <= low and high <= LSB_NODE_RANGE[1]):
         print(f"withheld: an LSB-side node left {LSB_NODE_RANGE[0]} to {LSB_NODE_RANGE[1]} V, so the read is not trusted")
         return 0
     print(f"bridge_error_lsb = {error:.3f}")

@@ -173,6 +173,23 @@ def conversions(record, bits, period=CLOCK_PERIOD, threshold=0.6):
     return found
 
 
+def extremes_in_windows(times, signals, windows):
+    """Lowest and highest value of any of the signals inside any of the (start, end) windows."""
+    low, high = math.inf, -math.inf
+    for start, end in windows:
+        if end <= start:
+            raise MeasureError(f"window from {start:.4g} s to {end:.4g} s is empty")
+        inside = [index for index, time in enumerate(times) if start <= time <= end]
+        if not inside:
+            raise MeasureError(f"no sample lies between {start:.4g} s and {end:.4g} s")
+        for values in signals:
+            low = min(low, min(values[index] for index in inside))
+            high = max(high, max(values[index] for index in inside))
+    if not windows:
+        raise MeasureError("no window to look in")
+    return low, high
+
+
 def clocks_between(start, end, period=CLOCK_PERIOD):
     """Elapsed clocks between two times."""
     return (end - start) / period

@@ -178,3 +178,21 @@ def test_conversions_read_each_valid_pulse():
     assert [code for _, code in found] == [0, 2]
     assert found[1][0] - found[0][0] == pytest.approx(12 * period, rel=0.02)
     assert measure.clocks_between(found[0][0], found[1][0], period) == pytest.approx(12, rel=0.02)
+
+
+def test_extremes_in_windows_takes_both_signals():
+    times = [0, 1, 2, 3, 4, 5]
+    first = [0.5, 0.9, 0.6, 0.1, 0.5, 0.5]
+    second = [0.5, 0.4, 0.3, 1.3, 0.5, 0.5]
+    assert measure.extremes_in_windows(times, [first, second], [(0.5, 2.5)]) == (0.3, 0.9)
+    assert measure.extremes_in_windows(times, [second, first], [(0.5, 2.5)]) == (0.3, 0.9)
+    assert measure.extremes_in_windows(times, [first, second], [(0.5, 1.5), (2.5, 3.5)]) == (0.1, 1.3)
+
+
+def test_extremes_in_windows_empty_window_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.extremes_in_windows([0, 1, 2], [[0, 1, 2]], [(1.2, 1.8)])
+    with pytest.raises(measure.MeasureError):
+        measure.extremes_in_windows([0, 1, 2], [[0, 1, 2]], [(2, 1)])
+    with pytest.raises(measure.MeasureError):
+        measure.extremes_in_windows([0, 1, 2], [[0, 1, 2]], [])

@@ -160,10 +160,19 @@ let lsbside_c0 = 16 * d_lo_lsb / d_lo5
 let e_c0 = 16 - lsbside_c0
 let e_sum_c0 = 16 - (d_hi4 + d_hi3 + d_hi2 + d_hi1 + d_hi0) / unit
 let step9_lsb_c0 = d_hi9 / lsb
+let step8_lsb_c0 = d_hi8 / lsb
+let step7_lsb_c0 = d_hi7 / lsb
+let step6_lsb_c0 = d_hi6 / lsb
 let step5_lsb_c0 = d_hi5 / lsb
+let step4_lsb_c0 = d_hi4 / lsb
+let step3_lsb_c0 = d_hi3 / lsb
+let step2_lsb_c0 = d_hi2 / lsb
+let step1_lsb_c0 = d_hi1 / lsb
+let step0_lsb_c0 = d_hi0 / lsb
 let span_c0 = (s9_b - s9_a) / 0.2
 print w9_c0 w8_c0 w7_c0 w6_c0 w5_c0 w4_c0 w3_c0 w2_c0 w1_c0 w0_c0
-print step9_lsb_c0 step5_lsb_c0 span_c0
+print step9_lsb_c0 step8_lsb_c0 step7_lsb_c0 step6_lsb_c0 step5_lsb_c0 step4_lsb_c0 step3_lsb_c0 step2_lsb_c0 step1_lsb_c0 step0_lsb_c0
+print span_c0
 print e_c0 e_sum_c0
 
 * trim code 8
@@ -227,10 +236,19 @@ let lsbside_c8 = 16 * d_lo_lsb / d_lo5
 let e_c8 = 16 - lsbside_c8
 let e_sum_c8 = 16 - (d_hi4 + d_hi3 + d_hi2 + d_hi1 + d_hi0) / unit
 let step9_lsb_c8 = d_hi9 / lsb
+let step8_lsb_c8 = d_hi8 / lsb
+let step7_lsb_c8 = d_hi7 / lsb
+let step6_lsb_c8 = d_hi6 / lsb
 let step5_lsb_c8 = d_hi5 / lsb
+let step4_lsb_c8 = d_hi4 / lsb
+let step3_lsb_c8 = d_hi3 / lsb
+let step2_lsb_c8 = d_hi2 / lsb
+let step1_lsb_c8 = d_hi1 / lsb
+let step0_lsb_c8 = d_hi0 / lsb
 let span_c8 = (s9_b - s9_a) / 0.2
 print w9_c8 w8_c8 w7_c8 w6_c8 w5_c8 w4_c8 w3_c8 w2_c8 w1_c8 w0_c8
-print step9_lsb_c8 step5_lsb_c8 span_c8
+print step9_lsb_c8 step8_lsb_c8 step7_lsb_c8 step6_lsb_c8 step5_lsb_c8 step4_lsb_c8 step3_lsb_c8 step2_lsb_c8 step1_lsb_c8 step0_lsb_c8
+print span_c8
 print e_c8 e_sum_c8
 
 * trim code 15
@@ -294,10 +312,19 @@ let lsbside_c15 = 16 * d_lo_lsb / d_lo5
 let e_c15 = 16 - lsbside_c15
 let e_sum_c15 = 16 - (d_hi4 + d_hi3 + d_hi2 + d_hi1 + d_hi0) / unit
 let step9_lsb_c15 = d_hi9 / lsb
+let step8_lsb_c15 = d_hi8 / lsb
+let step7_lsb_c15 = d_hi7 / lsb
+let step6_lsb_c15 = d_hi6 / lsb
 let step5_lsb_c15 = d_hi5 / lsb
+let step4_lsb_c15 = d_hi4 / lsb
+let step3_lsb_c15 = d_hi3 / lsb
+let step2_lsb_c15 = d_hi2 / lsb
+let step1_lsb_c15 = d_hi1 / lsb
+let step0_lsb_c15 = d_hi0 / lsb
 let span_c15 = (s9_b - s9_a) / 0.2
 print w9_c15 w8_c15 w7_c15 w6_c15 w5_c15 w4_c15 w3_c15 w2_c15 w1_c15 w0_c15
-print step9_lsb_c15 step5_lsb_c15 span_c15
+print step9_lsb_c15 step8_lsb_c15 step7_lsb_c15 step6_lsb_c15 step5_lsb_c15 step4_lsb_c15 step3_lsb_c15 step2_lsb_c15 step1_lsb_c15 step0_lsb_c15
+print span_c15
 print e_c15 e_sum_c15
 
 * report

@@ -1,0 +1,108 @@
+# pucsarcal
+
+pucsarcal is a 10-bit, 48 kS/s, fully differential successive-approximation ADC for IHP SG13G2. It digitises the
+microphone channel of a wearable auscultation patch. It runs from one 1.2 V supply on sg13_lv devices, takes a
+576 kHz clock and spends 12 clocks on each conversion. Its split capacitor array is joined by a bridge capacitor
+that the converter calibrates itself at power-up: the controller weighs the LSB side against one MSB unit in both
+polarities, which cancels the comparator offset, and sets a 4-bit trim array on the LSB-side node from the
+difference.
+
+```
+ vinp --[sampler]--+-- topp --[MSB 16 8 4 2 1]--[Cb]--lsbp--[LSB 8 4 2 1 d]--[trim 8 4 2 1]
+                   |            |  bottom plates: three-level drivers (Vrefp/Vcm/Vrefn)
+                   +--> comparator (StrongARM -> inverters -> SR-NOR) --> cmp --+
+                   |            |                                              |
+ vinn --[sampler]--+-- topn --[mirror array, same trim code]                   |
+                                                                               v
+ clk, rst_n ------------------------------------------> controller (SystemVerilog)
+ vrefp vrefn vcm (through source impedances)            data[9:0] valid cal_done trim[3:0]
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Running it
+
+You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE and its `vlnggen` script, Verilator,
+Icarus Verilog, Yosys, Python 3 with pytest, and `signoff`, the sign-off tool of the project. Only a run whose
+last line reads `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has failures that are all on the
+list of open items in `signoff/pending`.
+
+The main job converts four DC inputs at the typical corner after the calibration and prints the codes:
+
+```
+make run
+```
+
+The test command runs the tests of the measurement scripts, the controller testbench, the synthesis check, the
+d_cosim smoke test, and `signoff run` on each configuration in `signoff/`:
+
+```
+make check
+```
+
+## Design
+
+| Block | File | Contents |
+|---|---|---|
+| sampler | cells/sampler.spice | per side a T-switch of two CMOS transmission gates with a midpoint tie to Vcm |
+| cdac | cells/cdac.spice | per side the split cap_cmim array (MSB 16 8 4 2 1 Cu, LSB 8 4 2 1 Cu and a dummy), bridge, 4-bit trim array, three-level drivers and the three-level LSB-node reset |
+| comparator | cells/comparator.spice | StrongARM latch, output inverters and an SR-NOR latch held in a defined state during reset |
+| sar_adc | cells/sar_adc.spice | analog top with the kit buffers that stand for the controller's output drivers |
+| sar_controller | rtl/sar_controller.sv | calibration and SAR sequence |
+
+The controller runs inside ngspice through d_cosim with Verilator. ngspice's `vlnggen` shim sets each output bit
+with a 32-bit shift, so the wrapper `sim/sar_controller_cosim.sv` gives the 47 output bits as two vectors
+(`status[15:0]` and `drive[30:0]`), and `make cosim` checks the order in which Verilator lists them.
+
+| Port | Direction | Description |
+|---|---|---|
+| vinp, vinn | analog in | differential input, common mode at Vcm |
+| vrefp, vrefn, vcm | analog in | 1.0 V, 0.2 V and 0.6 V through their source impedances |
+| clk | in | 576 kHz, 50% duty |
+| rst_n | in | asynchronous assertion, released synchronously |
+| data[9:0] | out | offset-binary code, updated once a conversion |
+| valid | out | one clock high after every conversion |
+| cal_done | out | high after the calibration, until reset |
+| trim[3:0] | out | the trim code in use |
+| vdd, vss | supply | 1.2 V, ground |
+
+### Calibration
+
+After the two-clock reset synchroniser, the controller runs two passes of two polarities each. A polarity presets
+the MSB 1 Cu unit at one reference and the whole LSB side with its dummy at the other, with the top plates held at
+Vcm through the sampler's inner gate and each LSB-side node held at the level of its units. It then releases the top
+plates and returns every unit to Vcm, which leaves the bridge error plus the comparator offset on the top plates.
+Eight decisions digitise that residue with moves of 16 and 8 LSB on the MSB side (single-sided) and 8, 4, 2, 1 and
+0.5 LSB on the LSB side. Polarity B repeats polarity A's MSB-side moves, so the difference of the two residues is
+read by LSB-side units alone. After each pass the trim code moves by the difference over the nominal trim step,
+clamped to 0 and 15. A three-clock verify hold repeats pattern A with the final code so that the bridge error can
+be read statically. The calibration takes 45 clocks from reset release.
+
+### Conversion
+
+| Clock | Action |
+|---|---|
+| 0, 1 | sample, every bottom plate at Vcm, LSB-side nodes at Vcm |
+| 2 | sampler opens, first decision |
+| 3 to 11 | one capacitor pair switches by the previous decision (256 to 1 LSB), then one decision |
+| 12 = next 0 | data and valid updated, sampling restarts |
+
+## Verification
+
+Every bench is a plain ngspice deck under `benches/` that includes `benches/harness.spice`: references and Vcm
+through 1 kOhm, the input through 1 kOhm a side, the clock through 100 Ohm with 5 ns edges, the controller through
+d_cosim with its outputs buffered by kit cells, and the converter. The scripts in `scripts/` read each run's
+record and print the figures. Their tests are in `tests/`.
+
+| Bench | What it runs |
+|---|---|
+| convert | calibration and four DC inputs between -0.62 V and +0.64 V |
+| track | calibration and 13 conversions of a sine at -1 dB of the span, error against the best-fit sine |
+| calibration | calibration with the residues, codes and LSB-side node range printed, and the static read of the bridge error |
+| ripple | calibration, then two conversions at the centre of code 512 without and six with 30 mV of supply ripple at 1 MHz |
+| comparator | .noise estimate and offset search on the comparator with its loads |
+| power | supply and reference power over three whole conversions after cal_done, and the supply current in reset |
+
+The design review of the plan is in `doc/design_review.rst`, and the design failures met are in `doc/failures/`.
