@@ -2,8 +2,8 @@
 
 .include harness.spice
 
-* supply
-vdd vdd_s 0 {vdd}
+* supply, ramped up from zero at power-up
+vdd vdd_s 0 pwl(0 0 1u {vdd})
 
 * input held at mid-scale, the sampler is open during the calibration
 .param ncal = 47
@@ -11,13 +11,29 @@ vdd vdd_s 0 {vdd}
 vinp vinp_s 0 {vcm}
 vinn vinn_s 0 {vcm}
 
-* start from the power-up state, because the controller's outputs are unknown at the operating point
+* bridge skew and comparator offset for the trim-loop cases, both zero by default
+* A skew above zero adds a share of the 22.5 fF bridge across each bridge. A skew below zero loads each LSB-side
+* node with 15 bridges per unit of skew, which gives the bridge error of a bridge smaller by that share.
+.param bridge_skew = 0
+.param offset_mv = 0
+cskew_bridge_p xdut.topp xdut.xcdac.lsbp {max(bridge_skew, 0) * 22.5f + 1e-21}
+cskew_bridge_n xdut.topn xdut.xcdac.lsbn {max(bridge_skew, 0) * 22.5f + 1e-21}
+cskew_load_p xdut.xcdac.lsbp 0 {max(-bridge_skew, 0) * 15 * 22.5f + 1e-21}
+cskew_load_n xdut.xcdac.lsbn 0 {max(-bridge_skew, 0) * 15 * 22.5f + 1e-21}
+.csparam offset_v = {offset_mv * 1m}
+
+* start from zero with every source ramping up, because the controller's outputs are unknown at the operating point
 .tran 20n {tcal + 0.5 * tclk} 0 10n uic
 .save v(rst_n) v(cal_done) v(cmp) v(c_rst_hi) v(c_rst_lo) v(c_nhold) v(trim3) v(trim2) v(trim1) v(trim0)
 + v(xdut.topp) v(xdut.topn) v(xdut.xcdac.lsbp) v(xdut.xcdac.lsbn)
 
 .control
 set num_threads=1
+
+* shift the threshold of the comparator's p input device to give it an offset
+if offset_v <> 0
+  alter @n.xdut.xcomp.xminp.nsg13_lv_nmos[delvto] = $&offset_v
+end
 run
 linearize
 wrdata calibration.txt v(rst_n) v(cal_done) v(cmp) v(c_rst_hi) v(c_rst_lo) v(c_nhold) v(trim3) v(trim2)

@@ -6,10 +6,10 @@
 * supply through its package and wiring resistance
 rdd vdd_s vdd 0.5
 
-* references and common mode through their source impedances
-vrefp vrefp_s 0 {vrefp}
-vrefn vrefn_s 0 {vrefn}
-vvcm vcm_s 0 {vcm}
+* references and common mode through their source impedances, ramped up with the supply
+vrefp vrefp_s 0 pwl(0 0 1u {vrefp})
+vrefn vrefn_s 0 pwl(0 0 1u {vrefn})
+vvcm vcm_s 0 pwl(0 0 1u {vcm})
 rrefp vrefp_s vrefp 1k
 rrefn vrefn_s vrefn 1k
 rvcm vcm_s vcm 1k

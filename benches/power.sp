@@ -2,8 +2,8 @@
 
 .include harness.spice
 
-* supply
-vdd vdd_s 0 {vdd}
+* supply, ramped up from zero at power-up
+vdd vdd_s 0 pwl(0 0 1u {vdd})
 
 * DC input a quarter of the span above mid-scale
 .param ncal = 47
@@ -11,30 +11,42 @@ vdd vdd_s 0 {vdd}
 vinp vinp_s 0 {vcm + 0.1}
 vinn vinn_s 0 {vcm - 0.1}
 
-* start from the power-up state, because the controller's outputs are unknown at the operating point
+* windows: three whole conversions after the first one, and the reset after the supply ramp
+.csparam window_start = {tcal + 12 * tclk}
+.csparam window_end = {tcal + 48 * tclk}
+.csparam reset_start = {0.6 * tclk}
+.csparam reset_end = {2 * tclk}
+
+* start from zero with every source ramping up, because the controller's outputs are unknown at the operating point
 .tran 20n {tcal + 48.5 * tclk} 0 10n uic
-
-* three whole conversions after the first one
-.meas tran supply_avg avg i(vdd) from={tcal + 12 * tclk} to={tcal + 48 * tclk}
-.meas tran refp_avg avg i(vrefp) from={tcal + 12 * tclk} to={tcal + 48 * tclk}
-.meas tran refn_avg avg i(vrefn) from={tcal + 12 * tclk} to={tcal + 48 * tclk}
-.meas tran cm_avg avg i(vvcm) from={tcal + 12 * tclk} to={tcal + 48 * tclk}
-
-* supply current and latch state while rst_n is low
-.meas tran reset_current_avg avg i(vdd) from={0.6 * tclk} to={2 * tclk}
-.meas tran latch_p_in_reset find v(xdut.outp) at={2 * tclk}
-.meas tran latch_n_in_reset find v(xdut.outn) at={2 * tclk}
+.save i(vdd) i(vrefp) i(vrefn) i(vvcm) v(vdd_s) v(vrefp_s) v(vrefn_s) v(vcm_s) v(xdut.outp) v(xdut.outn)
 
 .control
 set num_threads=1
 run
-let supply_uw = -supply_avg * 1e6 * v(vdd_s)[0]
-let reference_uw = (abs(refp_avg * v(vrefp_s)[0]) + abs(refn_avg * v(vrefn_s)[0]) + abs(cm_avg * v(vcm_s)[0])) * 1e6
+
+* delivered power of each source, references counted whichever way their current flows
+let supply_power = -v(vdd_s) * i(vdd)
+let refp_power = -v(vrefp_s) * i(vrefp)
+let refn_power = -v(vrefn_s) * i(vrefn)
+let cm_power = -v(vcm_s) * i(vvcm)
+meas tran supply_average avg supply_power from=$&window_start to=$&window_end > /dev/null
+meas tran refp_average avg refp_power from=$&window_start to=$&window_end > /dev/null
+meas tran refn_average avg refn_power from=$&window_start to=$&window_end > /dev/null
+meas tran cm_average avg cm_power from=$&window_start to=$&window_end > /dev/null
+meas tran reset_average avg i(vdd) from=$&reset_start to=$&reset_end > /dev/null
+meas tran latch_p find v(xdut.outp) at=$&reset_end > /dev/null
+meas tran latch_n find v(xdut.outn) at=$&reset_end > /dev/null
+
+let supply_uw = supply_average * 1e6
+let reference_uw = (abs(refp_average) + abs(refn_average) + abs(cm_average)) * 1e6
 let analog_uw = supply_uw + reference_uw
-let reset_current_ua = -reset_current_avg * 1e6
+let reset_current_ua = -reset_average * 1e6
 echo "supply_uw = $&supply_uw"
 echo "reference_uw = $&reference_uw"
 echo "analog_uw = $&analog_uw"
 echo "reset_current_ua = $&reset_current_ua"
+echo "latch_p_reset_v = $&latch_p"
+echo "latch_n_reset_v = $&latch_n"
 .endc
 .end

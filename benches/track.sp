@@ -2,8 +2,8 @@
 
 .include harness.spice
 
-* supply
-vdd vdd_s 0 {vdd}
+* supply, ramped up from zero at power-up
+vdd vdd_s 0 pwl(0 0 1u {vdd})
 
 * sine of 0.677 V peak differential, -1 dB of a 0.76 V span, 3 cycles in 13 conversions
 .param ncal = 47
@@ -13,7 +13,7 @@ vdd vdd_s 0 {vdd}
 vinp vinp_s 0 sin({vcm} {vpeak / 2} {fin})
 vinn vinn_s 0 sin({vcm} {-vpeak / 2} {fin})
 
-* start from the power-up state, because the controller's outputs are unknown at the operating point
+* start from zero with every source ramping up, because the controller's outputs are unknown at the operating point
 .tran 20n {tcal + 156.5 * tclk} 0 10n uic
 .save v(cal_done) v(valid) v(data9) v(data8) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2)
 + v(data1) v(data0) v(vinp_s) v(vinn_s)

@@ -46,7 +46,8 @@ specification, and was changed as each finding below says. A second reading of t
        1.08 V their PMOS have 80 mV of reverse gate drive. About 1 fC leaks before the first move.
      - costs margin at the crossing
      - The top plate is reset through the inner gate with the tie on and the outer gate off. No separate gate.
-     - sampler hold bench at ff, 1.08 V, 70 C, run with the crossings (open, see the open items)
+     - ``benches/blocks/sampler_droop.sp`` at ff, 1.08 V, 70 C: -0.11 LSB of differential droop over 10 clocks
+       at 0.68 V input
    * - R6
      - At exact mid-scale the first decision is a tie, so any flip reads a whole LSB.
      - costs supply_ripple margin
@@ -82,8 +83,11 @@ specification, and was changed as each finding below says. A second reading of t
      - Mismatch alone leaves the bridge near its centred start code, so a calibration with a frozen code or a
        wrong update sign still passes the bridge_error row.
      - hides faults in bridge_error
-     - Samples with the bridge 15% small and 15% large, at comparator offsets near 0 and near 40 mV of either sign.
-     - open item: the skewed-bridge runs are not built yet
+     - Runs with the bridge 15% small and 15% large, at comparator offsets of 0 and 40 mV of either sign. A
+       capacitor across each bridge makes it larger, and a load on each LSB-side node gives the bridge error of a
+       smaller one. The offset is a threshold shift of one comparator input device.
+     - row bridge_error_skewed of the sign-off: calibration runs at typical with the bridge 15% small and 15%
+       large at injected comparator offsets of -40, 0 and +40 mV
    * - S3
      - A stray of 1 fF from the drive wire of the 1 Cu LSB unit to the top plate doubles that unit's weight, and
        only the extracted array shows it.

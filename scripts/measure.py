@@ -190,6 +190,15 @@ def extremes_in_windows(times, signals, windows):
     return low, high
 
 
+def first_departure(times, values, start, tolerance):
+    """First time after start at which a signal leaves its level at start by more than the tolerance, or None."""
+    level = value_at(times, values, start)
+    for time, value in zip(times, values):
+        if time > start and abs(value - level) > tolerance:
+            return time
+    return None
+
+
 def clocks_between(start, end, period=CLOCK_PERIOD):
     """Elapsed clocks between two times."""
     return (end - start) / period

@@ -11,15 +11,6 @@ QUIET, DISTURBED = 2, 6
 RIPPLE_PERIOD = 1e-6
 
 
-def ripple_start(record):
-    """First time the supply moves by more than 5 mV from its starting level."""
-    start = record["vdd_s"][0]
-    for time, volts in zip(record["time"], record["vdd_s"]):
-        if abs(volts - start) > 5e-3:
-            return time
-    return None
-
-
 def main():
     record = measure.read_wrdata(os.path.join(os.environ.get("SIGNOFF_DIR", "."), "ripple.txt"), NAMES)
     period = measure.CLOCK_PERIOD
@@ -27,7 +18,8 @@ def main():
     if len(found) < QUIET + DISTURBED:
         raise measure.MeasureError(f"{len(found)} conversions finished where {QUIET + DISTURBED} were expected")
     found = found[:QUIET + DISTURBED]
-    onset = ripple_start(record)
+    # ripple onset, judged against the supply while the first conversion samples, after the power-up ramp
+    onset = measure.first_departure(record["time"], record["vdd_s"], found[0][0] - 10 * period, 5e-3)
     quiet, disturbed = [], []
     for index, (valid_time, code) in enumerate(found):
         sampled = valid_time - 10 * period

@@ -196,3 +196,19 @@ def test_extremes_in_windows_empty_window_fails():
         measure.extremes_in_windows([0, 1, 2], [[0, 1, 2]], [(2, 1)])
     with pytest.raises(measure.MeasureError):
         measure.extremes_in_windows([0, 1, 2], [[0, 1, 2]], [])
+
+
+def test_first_departure_ignores_the_ramp_before_start():
+    times = [0, 1, 2, 3, 4, 5, 6]
+    supply = [0.0, 1.2, 1.2, 1.2, 1.215, 1.185, 1.215]
+    assert measure.first_departure(times, supply, 2, 5e-3) == 4
+    assert measure.first_departure(times, supply, 0.5, 5e-3) == 1
+
+
+def test_first_departure_none_without_ripple():
+    assert measure.first_departure([0, 1, 2], [1.2, 1.2, 1.2], 0.5, 5e-3) is None
+
+
+def test_first_departure_start_outside_record_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.first_departure([0, 1, 2], [1.2, 1.2, 1.2], 3, 5e-3)
