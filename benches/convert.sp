@@ -8,10 +8,10 @@ vdd vdd_s 0 pwl(0 0 1u {vdd})
 * input steps mid-conversion, so each input has settled before its sampling clocks
 .param ncal = 47
 .param tcal = {(ncal + 0.5) * tclk}
-.param vd0 = -0.62
-.param vd1 = -0.2
-.param vd2 = 0.22
-.param vd3 = 0.64
+.param vd0 = -0.63
+.param vd1 = -0.25
+.param vd2 = 0.11
+.param vd3 = 0.66
 .param tstep1 = {tcal + 6 * tclk}
 .param tstep2 = {tcal + 18 * tclk}
 .param tstep3 = {tcal + 30 * tclk}

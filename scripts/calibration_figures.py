@@ -1,8 +1,5 @@
 """Figures of the calibration bench: residues, trim codes, LSB-node range and the static bridge error."""
 
-import os
-import sys
-
 import measure
 
 NAMES = ["rst_n", "cal_done", "cmp", "rst_hi", "rst_lo", "nhold", "trim3", "trim2", "trim1", "trim0",
@@ -24,13 +21,10 @@ def decisions(record, preset, period):
 
 
 def main():
-    record = measure.read_wrdata(os.path.join(os.environ.get("SIGNOFF_DIR", "."), "calibration.txt"), NAMES)
+    record = measure.read_run_record("calibration.txt", NAMES)
     period = measure.CLOCK_PERIOD
-    done = measure.rising_edges(record["time"], record["cal_done"], 0.6)
-    release = measure.rising_edges(record["time"], record["rst_n"], 0.6)
-    if not done or not release:
-        raise measure.MeasureError("reset release or cal_done is missing from the record")
-    print(f"calibration clocks: {measure.clocks_between(release[0], done[0], period):.2f}")
+    release, done = measure.calibration_span(record)
+    print(f"calibration clocks: {measure.clocks_between(release, done, period):.2f}")
 
     # presets: A and B of two passes, then the verify hold (pattern A)
     a_presets = measure.rising_edges(record["time"], record["rst_hi"], 0.6)
@@ -56,7 +50,7 @@ def main():
 
     # LSB-side nodes from each return to Vcm until the next preset, where the residue search moves them
     windows = [(preset + 2.1 * period, preset + 10 * period - BEFORE_EDGE) for preset in passes]
-    windows.append((verify + 2.1 * period, done[0] - BEFORE_EDGE))
+    windows.append((verify + 2.1 * period, done - BEFORE_EDGE))
     low, high = measure.extremes_in_windows(record["time"], [record["lsbp"], record["lsbn"]], windows)
     print(f"lsb_node_min_v = {low:.4f}")
     print(f"lsb_node_max_v = {high:.4f}")
@@ -64,7 +58,7 @@ def main():
     # static read across the verify hold's return edge, scaled by the 16 LSB move of the last pass
     return_edge = verify + 2 * period
     before_return = difference_at(record, return_edge - BEFORE_EDGE)
-    after_return = difference_at(record, done[0] - BEFORE_EDGE)
+    after_return = difference_at(record, done - BEFORE_EDGE)
     move_edge = passes[3] + 3 * period
     before_move = difference_at(record, move_edge - period / 2 - BEFORE_EDGE)
     after_move = difference_at(record, move_edge + period / 2 - BEFORE_EDGE)
@@ -79,8 +73,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except measure.MeasureError as error:
-        print(f"calibration figures: {error}", file=sys.stderr)
-        sys.exit(1)
+    measure.report(main, "calibration figures")

@@ -1,8 +1,5 @@
 """Figures of the convert bench: calibration time, codes, best-fit line."""
 
-import os
-import sys
-
 import measure
 
 BITS = [f"data{bit}" for bit in range(9, -1, -1)]
@@ -11,15 +8,12 @@ INPUTS = 4
 
 
 def main():
-    record = measure.read_wrdata(os.path.join(os.environ.get("SIGNOFF_DIR", "."), "convert.txt"), NAMES)
+    record = measure.read_run_record("convert.txt", NAMES)
     period = measure.CLOCK_PERIOD
 
     # calibration time from reset release
-    release = measure.rising_edges(record["time"], record["rst_n"], 0.6)
-    done = measure.rising_edges(record["time"], record["cal_done"], 0.6)
-    if not release or not done:
-        raise measure.MeasureError("reset release or cal_done is missing from the record")
-    print(f"cal_clocks = {measure.clocks_between(release[0], done[0], period):.3f}")
+    release, done = measure.calibration_span(record)
+    print(f"cal_clocks = {measure.clocks_between(release, done, period):.3f}")
 
     # codes and the inputs that were sampled for them
     found = measure.conversions(record, BITS, period)
@@ -36,7 +30,7 @@ def main():
 
     # spacing of the conversions
     spacing = [measure.clocks_between(a, b, period) for (a, _), (b, _) in zip(found, found[1:])]
-    first = measure.clocks_between(done[0], found[0][0], period)
+    first = measure.clocks_between(done, found[0][0], period)
     on_time = all(abs(clocks - 12) < 0.1 for clocks in [first, *spacing])
 
     # saturated codes void the figures
@@ -54,8 +48,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except measure.MeasureError as error:
-        print(f"convert figures: {error}", file=sys.stderr)
-        sys.exit(1)
+    measure.report(main, "convert figures")

@@ -1,6 +1,8 @@
 """Measurements that the converter's benches make on their simulation records."""
 
 import math
+import os
+import sys
 
 
 class MeasureError(Exception):
@@ -199,6 +201,29 @@ def first_departure(times, values, start, tolerance):
     return None
 
 
+def calibration_span(record, threshold=0.6):
+    """Times of the reset release (rst_n rising) and of the first rise of cal_done."""
+    release = rising_edges(record["time"], record["rst_n"], threshold)
+    done = rising_edges(record["time"], record["cal_done"], threshold)
+    if not release or not done:
+        raise MeasureError("reset release or cal_done is missing from the record")
+    return release[0], done[0]
+
+
 def clocks_between(start, end, period=CLOCK_PERIOD):
     """Elapsed clocks between two times."""
     return (end - start) / period
+
+
+def read_run_record(name, names):
+    """A bench's wrdata file in the sign-off's run folder (or the current folder when run by hand)."""
+    return read_wrdata(os.path.join(os.environ.get("SIGNOFF_DIR", "."), name), names)
+
+
+def report(main, title):
+    """Run a figures script: its exit code, or 1 with the reason when the record cannot give the figures."""
+    try:
+        sys.exit(main())
+    except MeasureError as error:
+        print(f"{title}: {error}", file=sys.stderr)
+        sys.exit(1)

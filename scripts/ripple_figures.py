@@ -1,8 +1,5 @@
 """Figures of the ripple bench: mean code shift with supply ripple."""
 
-import os
-import sys
-
 import measure
 
 BITS = [f"data{bit}" for bit in range(9, -1, -1)]
@@ -12,7 +9,7 @@ RIPPLE_PERIOD = 1e-6
 
 
 def main():
-    record = measure.read_wrdata(os.path.join(os.environ.get("SIGNOFF_DIR", "."), "ripple.txt"), NAMES)
+    record = measure.read_run_record("ripple.txt", NAMES)
     period = measure.CLOCK_PERIOD
     found = measure.conversions(record, BITS, period)
     if len(found) < QUIET + DISTURBED:
@@ -43,8 +40,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except measure.MeasureError as error:
-        print(f"ripple figures: {error}", file=sys.stderr)
-        sys.exit(1)
+    measure.report(main, "ripple figures")

@@ -1,9 +1,6 @@
 """Figures of the track bench: error of the codes against their best-fit sine."""
 
 import math
-import os
-import sys
-
 import measure
 
 BITS = [f"data{bit}" for bit in range(9, -1, -1)]
@@ -21,7 +18,7 @@ def input_frequency(record):
 
 
 def main():
-    record = measure.read_wrdata(os.path.join(os.environ.get("SIGNOFF_DIR", "."), "track.txt"), NAMES)
+    record = measure.read_run_record("track.txt", NAMES)
     period = measure.CLOCK_PERIOD
     frequency = input_frequency(record)
     print(f"input frequency: {frequency:.2f} Hz")
@@ -47,8 +44,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except measure.MeasureError as error:
-        print(f"track figures: {error}", file=sys.stderr)
-        sys.exit(1)
+    measure.report(main, "track figures")

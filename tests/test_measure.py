@@ -212,3 +212,14 @@ def test_first_departure_none_without_ripple():
 def test_first_departure_start_outside_record_fails():
     with pytest.raises(measure.MeasureError):
         measure.first_departure([0, 1, 2], [1.2, 1.2, 1.2], 3, 5e-3)
+
+
+def test_calibration_span_reads_both_edges():
+    record = {"time": [0, 1, 2, 3, 4], "rst_n": [0, 1.2, 1.2, 1.2, 1.2], "cal_done": [0, 0, 0, 1.2, 1.2]}
+    assert measure.calibration_span(record) == pytest.approx((0.5, 2.5))
+
+
+def test_calibration_span_without_cal_done_fails():
+    record = {"time": [0, 1, 2], "rst_n": [0, 1.2, 1.2], "cal_done": [0, 0, 0]}
+    with pytest.raises(measure.MeasureError):
+        measure.calibration_span(record)

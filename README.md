@@ -98,7 +98,7 @@ record and print the figures. Their tests are in `tests/`.
 
 | Bench | What it runs |
 |---|---|
-| convert | calibration and four DC inputs between -0.62 V and +0.64 V |
+| convert | calibration and four unevenly spaced DC inputs between -0.63 V and +0.66 V |
 | track | calibration and 13 conversions of a sine at -1 dB of the span, error against the best-fit sine |
 | calibration | calibration with the residues, codes and LSB-side node range printed, and the static read of the bridge error |
 | ripple | calibration, then two conversions at the centre of code 512 without and six with 30 mV of supply ripple at 1 MHz |
