@@ -73,7 +73,8 @@ measure-test:
 # main job: the whole converter at typical, printing its codes
 .PHONY: run
 run: cosim
-	signoff sim signoff/adc.toml convert --corner typical
+	signoff sim signoff/adc.toml convert --corner typical --out build/run
+	@cat build/run/spec/convert/typical/post.log
 
 # every test, then the sign-off of each configuration
 .PHONY: check
