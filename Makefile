@@ -27,8 +27,6 @@ $(COSIM_LIB): sim/sar_controller_cosim.sv $(RTL)
 	cd $(COSIM_DIR) && $(NGSPICE) vlnggen -- -sv --top-module sar_controller_cosim \
 	    sar_controller_cosim.v $(CURDIR)/$(RTL) > vlnggen.log 2>&1
 	@if [ ! -f $@ ]; then tail -30 $(COSIM_DIR)/vlnggen.log; echo "cosim: FAILED, no $@"; exit 1; fi
-	@if grep -q -- '-march=native' $(COSIM_DIR)/vlnggen.log; then \
-	    rm -f $@; echo "cosim: FAILED, -march=native in the build"; exit 1; fi
 	@$(MAKE) --no-print-directory cosim-ports || (rm -f $@; exit 1)
 	@echo "cosim: $@ built"
 

@@ -20,7 +20,37 @@ difference.
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from the CI run of commit e56332f on 2026-12-24 (`bash .ci/run` in a clean clone, which
+ran `signoff run signoff/adc.toml` and ended in `SIGNOFF OPEN`). Every figure is from the schematic: the blocks
+are simulated as transistors with estimated wire loads, and the controller runs in ngspice through d_cosim. No
+figure comes from an extracted layout or from the model yet.
+
+| Row | Limit | Result | Where | Source |
+|---|---|---|---|---|
+| conversion_typical (error against the best-fit sine) | at most 2 LSB | 0.36 LSB | typical | schematic |
+| conversion (four conversions complete, in order, none saturated) | 1 | 1 | every corner | schematic |
+| linearity (worst distance from the best-fit line) | at most 2 LSB | 0.57 LSB | slow_cold (typical 0.18, fast_hot 0.46) | schematic |
+| gain_error | reported | 3.8 to 4.3 % | every corner | schematic |
+| offset_error | reported | -0.14 to +0.06 LSB | every corner | schematic |
+| calibration_time | at most 48 clocks | 45.25 clocks | every corner | schematic |
+| bridge_error (10 mismatch samples) | within 1 LSB | -0.065 to +0.040 LSB | typical | schematic |
+| bridge_error_skewed (bridge 15% small or large, offset -40, 0, +40 mV) | within 1 LSB | -0.23 to +0.33 LSB | typical | schematic |
+| supply_ripple (mean code shift) | at most 1 LSB | 0 LSB | every corner | schematic |
+| supply_ripple_zero (zero-amplitude check of the bench) | 0 LSB | 0 LSB | typical | schematic |
+| comparator_noise | at most 0.5 mV rms | 0.32 mV rms | fast_hot (typical 0.28) | schematic, .noise estimate |
+| comparator_offset (sigma of 10 samples) | reported | 5.9 mV | typical | schematic |
+| power | at most 8 uW | open: analog part 0.126 uW, controller not yet routed | typical | schematic |
+| model_agreement, model_sndr, model_dnl, model_inl | | open: the model is not built | | |
+| logic_bench, logic_reset | | open: the model's logic bench is not built | | |
+| flow_violations, flow_setup_slack, flow_hold_slack | | open: the controller is not hardened | | |
+
+The analog power at typical is 0.113 uW from the supply and 0.013 uW from the references, over three whole
+conversions after cal_done. While rst_n is low the supply draws 16 nA and the comparator's latch holds outp at 0 V
+and outn at 1.2 V. The four DC inputs of the convert bench at typical (-630, -250, +110 and +660 mV) gave codes 92,
+345, 585 and 951. A convert run takes 4.8 s of one core a clock at slow_cold and 3.5 s at typical, and the whole CI
+run took 25 minutes on 8 cores.
+
+Everything not yet met or built is listed, with its reason, in `signoff/pending`.
 
 ## Running it
 
