@@ -55,9 +55,9 @@ Everything not yet met or built is listed, with its reason, in `signoff/pending`
 ## Running it
 
 You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE and its `vlnggen` script, Verilator,
-Icarus Verilog, Yosys, Python 3 with pytest, and `signoff`, the sign-off tool of the project. Only a run whose
-last line reads `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has failures that are all on the
-list of open items in `signoff/pending`.
+Icarus Verilog, Yosys, Python 3 with pytest, and `signoff`, the sign-off tool that the project needs. Only a
+`signoff run` whose last line reads `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has failures
+that are all on the list of open items in `signoff/pending`, so it is not signed off.
 
 The main job converts four DC inputs at the typical corner after the calibration and prints the codes:
 
