@@ -6,14 +6,13 @@
 vdd vdd_s 0 pwl(0 0 1u {vdd})
 
 * input held at mid-scale, the sampler is open during the calibration
-.param ncal = 47
-.param tcal = {(ncal + 0.5) * tclk}
 vinp vinp_s 0 {vcm}
 vinn vinn_s 0 {vcm}
 
 * bridge skew and comparator offset for the trim-loop cases, both zero by default
-* A skew above zero adds a share of the 22.5 fF bridge across each bridge. A skew below zero loads each LSB-side
-* node with 15 bridges per unit of skew, which gives the bridge error of a bridge smaller by that share.
+* A skew above zero adds a share of the 22.5 fF bridge (xcbp and xcbn of cdac, 3.82 um square) across each
+* bridge. A skew below zero loads each LSB-side node with 15 bridges per unit of skew, which gives the bridge
+* error of a bridge smaller by that share.
 .param bridge_skew = 0
 .param offset_mv = 0
 cskew_bridge_p xdut.topp xdut.xcdac.lsbp {max(bridge_skew, 0) * 22.5f + 1e-21}

@@ -6,8 +6,6 @@
 vdd vdd_s 0 pwl(0 0 1u {vdd})
 
 * input steps mid-conversion, so each input has settled before its sampling clocks
-.param ncal = 47
-.param tcal = {(ncal + 0.5) * tclk}
 .param vd0 = -0.63
 .param vd1 = -0.25
 .param vd2 = 0.11

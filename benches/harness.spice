@@ -3,6 +3,10 @@
 .param tclk = {1 / 576k}
 .param trel = {2.25 * tclk}
 
+* cal_done rises at clock edge ncal, 45 clocks after the first edge that sees rst_n high
+.param ncal = 47
+.param tcal = {(ncal + 0.5) * tclk}
+
 * supply through its package and wiring resistance
 rdd vdd_s vdd 0.5
 

@@ -6,8 +6,6 @@
 vdd vdd_s 0 pwl(0 0 1u {vdd})
 
 * DC input a quarter of the span above mid-scale
-.param ncal = 47
-.param tcal = {(ncal + 0.5) * tclk}
 vinp vinp_s 0 {vcm + 0.1}
 vinn vinn_s 0 {vcm - 0.1}
 

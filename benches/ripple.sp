@@ -3,8 +3,6 @@
 .include harness.spice
 
 * input at the centre of code 512
-.param ncal = 47
-.param tcal = {(ncal + 0.5) * tclk}
 vinp vinp_s 0 {vcm + 0.78125m / 2}
 vinn vinn_s 0 {vcm - 0.78125m / 2}
 

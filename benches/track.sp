@@ -6,8 +6,6 @@
 vdd vdd_s 0 pwl(0 0 1u {vdd})
 
 * sine of 0.677 V peak differential, -1 dB of a 0.76 V span, 3 cycles in 13 conversions
-.param ncal = 47
-.param tcal = {(ncal + 0.5) * tclk}
 .param vpeak = 0.677
 .param fin = {3 / 13 * 48k}
 vinp vinp_s 0 sin({vcm} {vpeak / 2} {fin})
