@@ -20,7 +20,7 @@ difference.
 
 ## Results
 
-The figures below come from the CI run of commit e56332f on 2026-12-24 (`bash .ci/run` in a clean clone, which
+The figures below come from the CI run of commit 80a3e78 on 2026-12-24 (`bash .ci/run` in a clean clone, which
 ran `signoff run signoff/adc.toml` and ended in `SIGNOFF OPEN`). Every figure is from the schematic: the blocks
 are simulated as transistors with estimated wire loads, and the controller runs in ngspice through d_cosim. No
 figure comes from an extracted layout or from the model yet.
@@ -47,8 +47,9 @@ figure comes from an extracted layout or from the model yet.
 The analog power at typical is 0.113 uW from the supply and 0.013 uW from the references, over three whole
 conversions after cal_done. While rst_n is low the supply draws 16 nA and the comparator's latch holds outp at 0 V
 and outn at 1.2 V. The four DC inputs of the convert bench at typical (-630, -250, +110 and +660 mV) gave codes 92,
-345, 585 and 951. A convert run takes 4.8 s of one core a clock at slow_cold and 3.5 s at typical, and the whole CI
-run took 25 minutes on 8 cores.
+345, 585 and 951. A convert run of 96 clocks took 5.5 s a clock at slow_cold and at typical (wall time from
+deck to waveform file, one thread each, with eight runs sharing the eight cores), and the whole CI run took 31
+minutes, of which `signoff run` took 1846 s.
 
 Everything not yet met or built is listed, with its reason, in `signoff/pending`.
 
