@@ -1,4 +1,14 @@
-* Comparator decision time, power and reset
+Comparator decision time, power and reset
+
+* kit models, typical corner; run_corner.sh rewrites these lines for the other corners
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include ../../cells/comparator.spice
+.options method=gear reltol=1e-4
+.temp 27
+.param vdd=1.2
+.param vcm=0.6
 
 .param half=0.1m
 .csparam vsupply={vdd}
@@ -102,3 +112,4 @@ foreach common 0.45 0.6 0.75
   print kick_mv
 end
 .endc
+.end

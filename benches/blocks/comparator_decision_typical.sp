@@ -1,9 +1,0 @@
-Comparator decision bench at typical
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.include ../../cells/comparator.spice
-.options method=gear reltol=1e-4
-.temp 27
-.param vdd=1.2 vcm=0.6
-.include comparator_decision.inc
