@@ -32,5 +32,8 @@ sed -e "s/ mos_tt\$/ $mos/" -e "s/ cap_typ\$/ $cap/" \
 echo "running $name at $corner in $run_dir"
 cd "$run_dir"
 ngspice -b "$name.sp" > "$name.log" 2>&1
-grep -E "^[a-z0-9_]+ = |^t = |^running" "$name.log" || true
+if ! grep -E "^[a-z0-9_]+ = |^t = " "$name.log"; then
+  echo "no figure printed by $name at $corner; see $run_dir/$name.log" >&2
+  exit 1
+fi
 echo "done $name at $corner"
