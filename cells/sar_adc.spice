@@ -45,13 +45,37 @@ cw_clk_cmp clk_cmp vss 3f
 
 * blocks
 xsampler vinp vinn topp topn s_outer s_inner vcm vdd vss sampler
-xcdac topp topn hi9 hi8 hi7 hi6 hi5 hi4 hi3 hi2 hi1 hi0 lo9 lo8 lo7 lo6 lo5 lo4 lo3 lo2 lo1 lo0
-+ nhold rst_hi rst_lo rst_cm t3 t2 t1 t0 vrefp vrefn vcm vdd vss cdac
+xdrivers bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0
++ hi9 hi8 hi7 hi6 hi5 hi4 hi3 hi2 hi1 hi0 lo9 lo8 lo7 lo6 lo5 lo4 lo3 lo2 lo1 lo0 nhold vrefp vrefn vcm vdd vss drivers
+xcdac topp topn bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0
++ rst_hi rst_lo rst_cm t3 t2 t1 t0 vrefp vrefn vcm vdd vss cdac
 xcomp topp topn clk_cmp rst_n outp outn vdd vss comparator
 
 * estimated wire loads of the top plates between the blocks
 cw_topp topp vss 2f
 cw_topn topn vss 2f
+
+* estimated wire loads of the bottom-plate lines from the drivers to the array's bottom edge
+cw_bp9 bp9 vss 3f
+cw_bp8 bp8 vss 2f
+cw_bp7 bp7 vss 1f
+cw_bp6 bp6 vss 0.5f
+cw_bp5 bp5 vss 0.5f
+cw_bp4 bp4 vss 0.5f
+cw_bp3 bp3 vss 0.5f
+cw_bp2 bp2 vss 0.5f
+cw_bp1 bp1 vss 0.5f
+cw_bp0 bp0 vss 0.5f
+cw_bn9 bn9 vss 3f
+cw_bn8 bn8 vss 2f
+cw_bn7 bn7 vss 1f
+cw_bn6 bn6 vss 0.5f
+cw_bn5 bn5 vss 0.5f
+cw_bn4 bn4 vss 0.5f
+cw_bn3 bn3 vss 0.5f
+cw_bn2 bn2 vss 0.5f
+cw_bn1 bn1 vss 0.5f
+cw_bn0 bn0 vss 0.5f
 
 * decision towards the controller, with a matched dummy load on outn
 xb_cmp cmp outp vdd vss sg13g2_buf_1
