@@ -4,6 +4,7 @@ NGSPICE  ?= ngspice
 IVERILOG ?= iverilog
 VVP      ?= vvp
 YOSYS    ?= yosys
+PYTHON_EXE ?= python3
 
 RTL := rtl/sar_controller.sv
 
@@ -63,6 +64,16 @@ rtl-synth:
 	    select -assert-none t:\$$*latch* t:\$$_DLATCH*; stat"
 	@echo "rtl-synth: no latches"
 
+# split capacitor array layout, and its picture for the documents
+CDAC_GDS := build/gds/cdac.gds
+
+$(CDAC_GDS): layout/cdac.py
+	$(PYTHON_EXE) layout/cdac.py $@
+
+.PHONY: cdac-picture
+cdac-picture: $(CDAC_GDS)
+	$(PYTHON_EXE) layout/plot_cdac.py $(CDAC_GDS) doc/cdac_layout.png
+
 # measurement scripts
 .PHONY: measure-test
 measure-test:
@@ -76,7 +87,7 @@ run: cosim
 
 # every test, then the sign-off of each configuration
 .PHONY: check
-check: measure-test rtl-test rtl-synth cosim cosim-smoke
+check: measure-test rtl-test rtl-synth cosim cosim-smoke $(CDAC_GDS)
 	@for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 	    echo "== signoff run $$config"; \
 	    start=$$(date +%s); \
@@ -84,3 +95,32 @@ check: measure-test rtl-test rtl-synth cosim cosim-smoke
 	    echo "== $$config took $$(( $$(date +%s) - start )) s"; \
 	    if [ -n "$${status:-}" ]; then exit $$status; fi; \
 	done
+
+# block benches at the crossing corners, outside CI; make -j3 crossings runs three at once
+CROSSING_BENCHES := sampler_hold sampler_droop sampler_settle comparator_decision comparator cdac_lsb_range drivers_settle
+CROSSING_CORNERS := slow_hot fast_hot_low fast_cold_high slow_bcs fast_wcs
+CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),build/crossings/$(bench)/$(corner)/result.txt))
+
+.PHONY: crossings crossing-runs FORCE
+crossings: crossing-runs
+	@echo "crossings: every result"
+	@cat $(CROSSING_RUNS) | grep -E '^row |^crossings:|ngspice' || true
+	@missing=0; for result in $(CROSSING_RUNS); do \
+	    grep -q '^row ' $$result || { echo "crossings: no row judged in $$result"; missing=1; }; \
+	done; \
+	if grep -q -E 'missed|^crossings: .* status' $(CROSSING_RUNS) || [ $$missing = 1 ]; then \
+	    echo "crossings: FAILED, see the rows above"; exit 1; \
+	fi
+	@echo "crossings: every row met"
+
+crossing-runs: $(CROSSING_RUNS)
+
+# Each run records its own result, so one failure does not stop the others.
+build/crossings/%/result.txt: FORCE
+	@mkdir -p $(@D)
+	@bench=$(word 1,$(subst /, ,$*)); corner=$(word 2,$(subst /, ,$*)); \
+	echo "crossings: $$bench at $$corner"; \
+	signoff sim crossings/adc.toml $$bench --corner $$corner --out $(@D)/run > $@ 2>&1 \
+	    || echo "crossings: $$bench at $$corner ended with status $$?" >> $@
+
+FORCE:

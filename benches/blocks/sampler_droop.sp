@@ -1,22 +1,14 @@
 Sampler droop over ten held clocks
-
-* kit models, typical corner
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.include ../../cells/sampler.spice
-.include ../../cells/cdac.spice
-.param vdd=1.2
-.temp 27
 .param tclk=1.7361u
-.param vhi=0.98 vlo=0.22
-.options method=gear reltol=1e-4
+.param vhi=0.98
+.param vlo={2*vcm-vhi}
+.param clocked=0
 
 * supply and references through 1 kOhm
 vdd vdd 0 {vdd}
-vrefp_src vrefp_s 0 1.0
-vrefn_src vrefn_s 0 0.2
-vcm_src vcm_s 0 0.6
+vrefp_src vrefp_s 0 {vrefp}
+vrefn_src vrefn_s 0 {vrefn}
+vcm_src vcm_s 0 {vcm}
 rrefp vrefp_s vrefp 1k
 rrefn vrefn_s vrefn 1k
 rvcm vcm_s vcm 1k
@@ -28,23 +20,32 @@ rinp vinp_s vinp 1k
 rinn vinn_s vinn 1k
 
 * sample two clocks, then hold
-v_s_outer c_s_outer 0 pulse({vdd} 0 {2*tclk} 5n 5n 1 2 1)
-v_s_inner c_s_inner 0 pulse({vdd} 0 {2*tclk} 5n 5n 1 2 1)
-v_rst_cm c_rst_cm 0 {vdd}
-v_zero c_zero 0 0
+v_sample c_sample 0 pulse({vdd} 0 {2*tclk} 5n 5n 1 2 1)
+v_trim c_trim 0 {vdd}
 
-* control buffers
-xb_s_outer s_outer c_s_outer vdd 0 sg13g2_buf_1
-xb_s_inner s_inner c_s_inner vdd 0 sg13g2_buf_1
-xb_rst_cm rst_cm c_rst_cm vdd 0 sg13g2_buf_1
-xb_zero zero c_zero vdd 0 sg13g2_buf_1
+* controller output drivers and control wiring
+xb_s_outer s_outer c_sample vdd 0 sg13g2_buf_1
+xb_s_inner s_inner c_sample vdd 0 sg13g2_buf_1
+xb_rst_cm rst_cm c_sample vdd 0 sg13g2_buf_1
+xb_t3 t3 c_trim vdd 0 sg13g2_buf_1
+cw_s_outer s_outer 0 3f
+cw_s_inner s_inner 0 3f
 
-* device under test, bottom plates at vcm, comparator input and wiring as 8 fF a side
+* sampler on the array at trim code 8, bottom plates at vcm through their drivers
 xsampler vinp vinn topp topn s_outer s_inner vcm vdd 0 sampler
-xcdac topp topn zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero
-+ zero zero zero rst_cm zero zero zero zero vrefp vrefn vcm vdd 0 cdac
-ccmp_p topp 0 8f
-ccmp_n topn 0 8f
+xdrivers bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vrefp vrefn vcm vdd 0 drivers
+xcdac topp topn bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0
++ 0 0 rst_cm t3 0 0 0 vrefp vrefn vcm vdd 0 cdac
+cw_topp topp 0 2f
+cw_topn topn 0 2f
+
+* comparator input, idle or deciding in the low half of each held clock
+v_cmp c_cmp 0 pulse(0 {clocked*vdd} {2.5*tclk} 5n 5n {tclk/2-10n} {tclk} 10)
+xb_clk_cmp clk_cmp c_cmp vdd 0 sg13g2_buf_1
+xcomp topp topn clk_cmp vdd outp outn vdd 0 comparator
+xb_outp bufp outp vdd 0 sg13g2_buf_1
+xb_outn bufn outn vdd 0 sg13g2_buf_1
 
 .control
 set num_threads=1
@@ -54,33 +55,60 @@ let tclk = 1.7361e-6
 let ta = 2*tclk + 100n
 let tb = 12*tclk + 100n
 
-* full-scale pair, 0.98 V and 0.22 V
-echo "running hold at 0.98 V and 0.22 V"
-tran 10n 21u 0 10n
-meas tran pa find v(topp) at=$&ta
-meas tran pb find v(topp) at=$&tb
-meas tran na find v(topn) at=$&ta
-meas tran nb find v(topn) at=$&tb
-let droop_098_lsb = (pb - pa) / lsb
-let droop_022_lsb = (nb - na) / lsb
-let droop_diff_fs_lsb = ((pb - nb) - (pa - na)) / lsb
-print droop_098_lsb droop_022_lsb droop_diff_fs_lsb
-let hold_step_098_mv = (pa - 0.98) * 1e3
-let hold_step_022_mv = (na - 0.22) * 1e3
-print hold_step_098_mv hold_step_022_mv
+* hold each pair for ten clocks with the comparator idle, then the full-scale pair while it decides
+let droop = vector(3)
+let k = 0
+foreach case 0.98 0.94 0.98
+  alterparam vhi = $case
+  if k = 2
+    alterparam clocked = 1
+  end
+  reset
+  echo running the hold from $case V
 
-* pair at 0.68 V differential
-echo "running hold at +-0.68 V differential"
-alterparam vhi=0.94
-alterparam vlo=0.26
-reset
-tran 10n 21u 0 10n
-meas tran pa find v(topp) at=$&ta
-meas tran pb find v(topp) at=$&tb
-meas tran na find v(topn) at=$&ta
-meas tran nb find v(topn) at=$&tb
-let droop_diff_068_lsb = ((pb - nb) - (pa - na)) / lsb
-print droop_diff_068_lsb
+  * The clocked run takes steps of 2 ns at most, because at ss with bcs passives the latch edges
+  * otherwise stop it with "timestep too small".
+  if k = 2
+    tran 10n 21u 0 2n
+  else
+    tran 10n 21u 0 10n
+  end
+  let pa = -10
+  let pb = -10
+  let na = -10
+  let nb = -10
+  meas tran pa find v(topp) at=$&ta > /dev/null
+  meas tran pb find v(topp) at=$&tb > /dev/null
+  meas tran na find v(topn) at=$&ta > /dev/null
+  meas tran nb find v(topn) at=$&tb > /dev/null
+  if pa < -1 or pb < -1 or na < -1 or nb < -1
+    echo error: held levels not measured from $case V
+    quit 1
+  end
+  let droop_p = (pb - pa)/lsb
+  let droop_n = (nb - na)/lsb
+  let droop[k] = ((pb - nb) - (pa - na))/lsb
+  set droop_p = "$&droop_p"
+  set droop_n = "$&droop_n"
+  let droop_diff = droop[k]
+  set droop_diff = "$&droop_diff"
+  set held_p = "$&pa"
+  set held_n = "$&na"
+  echo held $held_p V on topp and $held_n V on topn
+  echo change over ten clocks is $droop_p LSB on topp and $droop_n LSB on topn
+  echo differential change is $droop_diff LSB
+  let k = k + 1
+end
+
+* worst differential droop, and the charge that each decision takes from the top plates
+* The comparator clock is high for the whole low half of the system clock, so the input pair's gate
+* current flows for 860 ns a decision. Its share is the clocked change less the idle one.
+let droop_lsb = abs(droop[0])
+if abs(droop[1]) > droop_lsb
+  let droop_lsb = abs(droop[1])
+end
+let decision_loss_lsb = abs(droop[2] - droop[0])/10
+print droop_lsb decision_loss_lsb
 .endc
 
 .end

@@ -1,49 +1,47 @@
 Sampler settling and top-plate reset
-
-* kit models, typical corner
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.include ../../cells/sampler.spice
-.include ../../cells/cdac.spice
-.param vdd=1.2
-.temp 27
 .param tclk=1.7361u
-.options method=gear reltol=1e-4
+.csparam vcm_level={vcm}
 
 * supply and references through 1 kOhm
 vdd vdd 0 {vdd}
-vrefp_src vrefp_s 0 1.0
-vrefn_src vrefn_s 0 0.2
-vcm_src vcm_s 0 0.6
+vrefp_src vrefp_s 0 {vrefp}
+vrefn_src vrefn_s 0 {vrefn}
+vcm_src vcm_s 0 {vcm}
 rrefp vrefp_s vrefp 1k
 rrefn vrefn_s vrefn 1k
 rvcm vcm_s vcm 1k
 
-* input steps between 0.98 V and 0.22 V through 1 kOhm, half a clock into each hold
+* input swaps between 0.98 V and 0.22 V through 1 kOhm, half a clock into each hold
 vinp_src vinp_s 0 pulse(0.98 0.22 {2.5*tclk} 5n 5n {3*tclk} {6*tclk} 1)
 vinn_src vinn_s 0 pulse(0.22 0.98 {2.5*tclk} 5n 5n {3*tclk} {6*tclk} 1)
 rinp vinp_s vinp 1k
 rinn vinn_s vinn 1k
 
-* sample two clocks, hold one, three times, then reset the top plates through the inner gate
-v_s_outer c_s_outer 0 pulse({vdd} 0 {2*tclk} 5n 5n {tclk-10n} {3*tclk} 3)
-v_s_inner c_s_inner 0 pulse({vdd} 0 {2*tclk} 5n 5n {tclk-10n} {3*tclk} 2)
-v_rst_cm c_rst_cm 0 {vdd}
-v_zero c_zero 0 0
+* sample two clocks and hold one, three times, then reset the top plates through the inner gate
+v_outer c_outer 0 pulse({vdd} 0 {2*tclk} 5n 5n {tclk-10n} {3*tclk} 3)
+v_inner c_inner 0 pulse({vdd} 0 {2*tclk} 5n 5n {tclk-10n} {3*tclk} 2)
+v_trim c_trim 0 {vdd}
 
-* control buffers
-xb_s_outer s_outer c_s_outer vdd 0 sg13g2_buf_1
-xb_s_inner s_inner c_s_inner vdd 0 sg13g2_buf_1
-xb_rst_cm rst_cm c_rst_cm vdd 0 sg13g2_buf_1
-xb_zero zero c_zero vdd 0 sg13g2_buf_1
+* controller output drivers and control wiring
+xb_s_outer s_outer c_outer vdd 0 sg13g2_buf_1
+xb_s_inner s_inner c_inner vdd 0 sg13g2_buf_1
+xb_t3 t3 c_trim vdd 0 sg13g2_buf_1
+cw_s_outer s_outer 0 3f
+cw_s_inner s_inner 0 3f
 
-* device under test, bottom plates at vcm, comparator input and wiring as 8 fF a side
+* sampler on the array at trim code 8, bottom plates and LSB-side nodes at vcm
 xsampler vinp vinn topp topn s_outer s_inner vcm vdd 0 sampler
-xcdac topp topn zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero
-+ zero zero zero rst_cm zero zero zero zero vrefp vrefn vcm vdd 0 cdac
-ccmp_p topp 0 8f
-ccmp_n topn 0 8f
+xdrivers bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vrefp vrefn vcm vdd 0 drivers
+xcdac topp topn bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0
++ 0 0 vdd t3 0 0 0 vrefp vrefn vcm vdd 0 cdac
+cw_topp topp 0 2f
+cw_topn topn 0 2f
+
+* comparator input, idle with its latch reset
+xcomp topp topn 0 vdd outp outn vdd 0 comparator
+xb_outp bufp outp vdd 0 sg13g2_buf_1
+xb_outn bufn outn vdd 0 sg13g2_buf_1
 
 .control
 set num_threads=1
@@ -52,40 +50,66 @@ let lsb = 1.5625e-3
 let tclk = 1.7361e-6
 tran 5n 17.3u 0 5n
 
-* settling error at the end of the second and third sample
+* settling error at the end of the second and third sample, each after a full-scale swap
 let t1 = 5*tclk - 10n
 let t2 = 8*tclk - 10n
-meas tran p1 find v(topp) at=$&t1
-meas tran n1 find v(topn) at=$&t1
-meas tran p2 find v(topp) at=$&t2
-meas tran n2 find v(topn) at=$&t2
-let settle_low_lsb = (p1 - 0.22) / lsb
-let settle_high_lsb = (n1 - 0.98) / lsb
-let settle_diff1_lsb = ((p1 - n1) - (0.22 - 0.98)) / lsb
-let settle_high2_lsb = (p2 - 0.98) / lsb
-let settle_low2_lsb = (n2 - 0.22) / lsb
-let settle_diff2_lsb = ((p2 - n2) - (0.98 - 0.22)) / lsb
-print settle_low_lsb settle_high_lsb settle_diff1_lsb
-print settle_high2_lsb settle_low2_lsb settle_diff2_lsb
+let p1 = -10
+let n1 = -10
+let p2 = -10
+let n2 = -10
+meas tran p1 find v(topp) at=$&t1 > /dev/null
+meas tran n1 find v(topn) at=$&t1 > /dev/null
+meas tran p2 find v(topp) at=$&t2 > /dev/null
+meas tran n2 find v(topn) at=$&t2 > /dev/null
+if p1 < -1 or n1 < -1 or p2 < -1 or n2 < -1
+  echo error: sampled levels not measured
+  quit 1
+end
+let error1 = ((p1 - n1) - (0.22 - 0.98))/lsb
+let error2 = ((p2 - n2) - (0.98 - 0.22))/lsb
+set error1 = "$&error1"
+set error2 = "$&error2"
+echo differential settling error after the swap down is $error1 LSB and after the swap up $error2 LSB
+let settle_lsb = abs(error1)
+if abs(error2) > settle_lsb
+  let settle_lsb = abs(error2)
+end
 
 * time to settle within 0.25 LSB after the second sample opens
 let t0 = 3*tclk
-let lvl_low = 0.22 + 0.25*lsb
-let lvl_high = 0.98 - 0.25*lsb
-meas tran tx_low when v(topp)=$&lvl_low cross=1 from=$&t0
-meas tran tx_high when v(topn)=$&lvl_high cross=1 from=$&t0
-let settle_time_low_ns = (tx_low - t0) * 1e9
-let settle_time_high_ns = (tx_high - t0) * 1e9
-print settle_time_low_ns settle_time_high_ns
+let level_low = 0.22 + 0.25*lsb
+let level_high = 0.98 - 0.25*lsb
+let cross_low = -1
+let cross_high = -1
+meas tran cross_low when v(topp)=$&level_low cross=1 from=$&t0 > /dev/null
+meas tran cross_high when v(topn)=$&level_high cross=1 from=$&t0 > /dev/null
+if cross_low < 0 or cross_high < 0
+  echo error: top plates never came within 0.25 LSB of the input
+  quit 1
+end
+let time_low = 1e9*(cross_low - t0)
+let time_high = 1e9*(cross_high - t0)
+set time_low = "$&time_low"
+set time_high = "$&time_high"
+echo topp settles within 0.25 LSB in $time_low ns and topn in $time_high ns
 
-* top-plate reset, one clock from 0.98 V and 0.22 V
+* top-plate reset through the inner gate, one clock from 0.98 V and 0.22 V
 let t3 = 9*tclk - 10n
-meas tran p3 find v(topp) at=$&t3
-meas tran n3 find v(topn) at=$&t3
-let reset_p_lsb = (p3 - 0.6) / lsb
-let reset_n_lsb = (n3 - 0.6) / lsb
-let reset_diff_lsb = (p3 - n3) / lsb
-print reset_p_lsb reset_n_lsb reset_diff_lsb
+let p3 = -10
+let n3 = -10
+meas tran p3 find v(topp) at=$&t3 > /dev/null
+meas tran n3 find v(topn) at=$&t3 > /dev/null
+if p3 < -1 or n3 < -1
+  echo error: reset levels not measured
+  quit 1
+end
+let reset_p = (p3 - vcm_level)/lsb
+let reset_n = (n3 - vcm_level)/lsb
+set reset_p = "$&reset_p"
+set reset_n = "$&reset_n"
+echo top plates after the reset are $reset_p LSB and $reset_n LSB from vcm
+let reset_lsb = abs(p3 - n3)/lsb
+print settle_lsb reset_lsb
 .endc
 
 .end

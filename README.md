@@ -77,7 +77,7 @@ make check
 
 | Block | File | Contents |
 |---|---|---|
-| sampler | cells/sampler.spice | per side a T-switch of two CMOS transmission gates with a midpoint tie to Vcm |
+| sampler | cells/sampler.spice | per side a T-switch of two CMOS transmission gates with a midpoint tie to Vcm; the inner gate sets the sampling instant, and the outer gate and the tie follow it after a delay of about 0.6 ns |
 | cdac | cells/cdac.spice | per side the split cap_cmim array (MSB 16 8 4 2 1 Cu, LSB 8 4 2 1 Cu and a dummy), bridge, 4-bit trim array, three-level drivers and the three-level LSB-node reset |
 | comparator | cells/comparator.spice | StrongARM latch, output inverters and an SR-NOR latch held in a defined state during reset |
 | sar_adc | cells/sar_adc.spice | analog top with the kit buffers that stand for the controller's output drivers |
@@ -135,5 +135,20 @@ record and print the figures. Their tests are in `tests/`.
 | ripple | calibration, then two conversions at the centre of code 512 without and six with 30 mV of supply ripple at 1 MHz |
 | comparator | .noise estimate and offset search on the comparator with its loads |
 | power | supply and reference power over three whole conversions after cal_done, and the supply current in reset |
+
+Each block also has a short bench of its own under `benches/blocks/`, which loads it with its neighbours and runs
+at every corner of the sign-off. You can run one at one corner with
+`signoff sim signoff/adc.toml BENCH --corner typical --out build/NAME`. `make -j3 crossings` runs the shortest
+bench of each block at the corners between those of the sign-off, from `crossings/adc.toml`, which CI does not run.
+The benches, their rows and the last results are described in `doc/crossings.md`.
+
+| Bench | What it runs |
+|---|---|
+| sampler_hold | end of sampling at -0.68, 0 and +0.68 V, held step, sampling gain and the order of the gates |
+| sampler_droop | 0.76 V and 0.68 V held for ten clocks with the comparator idle, then 0.76 V with it deciding |
+| sampler_settle | full-scale input swaps sampled for two clocks, then one clock of top-plate reset through the inner gates |
+| comparator_decision | decision time of a 0.2 mV input at 0.45, 0.6 and 0.75 V common mode, reset state, power and kickback |
+| cdac_lsb_range | LSB-side nodes in the calibration pattern with every residue move one way, trim codes 0 and 15 |
+| drivers_settle | moves of groups 9, 8 and 4 and the return to Vcm, error left at the comparator edge |
 
 The design review of the plan is in `doc/design_review.rst`, and the design failures met are in `doc/failures/`.

@@ -1,0 +1,158 @@
+# Block benches and crossings
+
+Each analog block has a short bench of its own under `benches/blocks/`. A bench loads its block with the blocks next
+to it (the sampler with the array through its drivers and the idle comparator, the array with its drivers, the
+comparator with 0.5 pF top plates and its output buffers), takes references and inputs through 1 kOhm and controls
+through the kit buffers that stand for the controller's outputs. Every bench is a `[[bench]]` of
+`signoff/adc.toml`, so CI runs it at typical, slow_cold and fast_hot, and its figures are judged by the rows below.
+The sign-off supplies the models, corner, supply and references. You can run one bench at one corner with
+
+```
+signoff sim signoff/adc.toml sampler_hold --corner typical --out build/blocks
+```
+
+and a case of a row such as the low supply at fast_hot with `--at vdd=1.08`.
+
+## Sampling order
+
+The sampler has an outer and an inner transmission gate on each side with a tie from the midpoint to Vcm. The inner
+gate follows s_inner alone, so it sets the sampling instant. The outer gate's enable is s_outer AND s_inner, delayed
+by a NAND and two inverters with 1 um channels, and the tie is on while that enable is low. At the end of sampling
+the inner gate therefore closes first, and the outer gate and the tie follow 0.48 to 0.94 ns later over every corner
+that was run. The combinations that the controller drives are unchanged:
+
+| s_outer | s_inner | Inner gate | Outer gate | Tie | Use |
+|---|---|---|---|---|---|
+| 1 | 1 | on | on | off | sampling |
+| 0 | 1 | on | off | on | top-plate reset to Vcm in the calibration |
+| 0 | 0 | off | off | on | hold |
+
+The bench `sampler_hold` ends sampling with one controller edge at -0.68, 0 and +0.68 V differential and reads the
+held top-plate difference 200 ns later against the input difference. The parameter `outer_lead` moves the s_outer
+edge ahead of s_inner to show how much the held step depends on the skew of the two controls.
+
+Held step (held difference less input difference) with the two controls on one edge, from
+`signoff sim signoff/adc.toml sampler_hold --corner C` on 2026-12-25. The sampler before is the one of commits
+14f421e to 212a858, with the bench probing the tie's control on s_outer. Gate order is the time from the inner
+gate's last control edge to the tie's first one, both at vdd/2.
+
+| Corner | Sampler | -0.68 V | 0 V | +0.68 V | Gain | Gate order |
+|---|---|---|---|---|---|---|
+| typical | before | -1.802 mV (-1.153 LSB) | 0 | +1.802 mV (+1.153 LSB) | 1.0027 | -0.045 ns |
+| typical | after | -1.832 mV (-1.172 LSB) | 0 | +1.832 mV (+1.172 LSB) | 1.0027 | 0.636 ns |
+| slow_cold | before | -1.210 mV (-0.775 LSB) | 0 | +1.210 mV (+0.775 LSB) | 1.0018 | -0.073 ns |
+| slow_cold | after | -1.469 mV (-0.940 LSB) | 0 | +1.469 mV (+0.940 LSB) | 1.0022 | 0.799 ns |
+| fast_hot | before | -2.704 mV (-1.731 LSB) | 0 | +2.704 mV (+1.731 LSB) | 1.0040 | -0.029 ns |
+| fast_hot | after | -2.398 mV (-1.535 LSB) | 0 | +2.398 mV (+1.535 LSB) | 1.0035 | 0.582 ns |
+
+Held step at +0.68 V at typical with the s_outer edge ahead (`--at outer_lead=...`):
+
+| s_outer ahead | Before | After |
+|---|---|---|
+| 0 | +1.802 mV | +1.832 mV |
+| 0.1 ns | +1.916 mV | +1.828 mV |
+| 0.3 ns | -11.33 mV (-7.25 LSB) | +1.827 mV |
+| 0.5 ns | not run | +1.827 mV |
+
+Without skew the two samplers differ by less than 0.3 mV at full scale, because the held step is mostly the inner
+gate's own channel charge. It grows in proportion to the input (finding D1 of the design review gives +0.88 mV at
++0.33 V), so it reads as a sampling gain of 1.002 to 1.004 rather than as a linearity error. What the change removes
+is the dependence on the skew: before it, a control edge 0.3 ns early moved the held step by 13 mV, and after it the
+step moves by less than 0.01 mV up to 0.5 ns.
+
+The whole converter runs with the new sampler. `signoff sim signoff/adc.toml convert --corner typical` on the same
+day calibrated in 45.25 clocks and converted the four DC inputs to codes 94, 346, 584 and 949 (linearity 0.37 LSB,
+gain error 3.5%). The working tree of that run also held a bridge of 3.92 um in place of 3.82 um, so the codes are
+not a comparison with earlier runs.
+
+## Rows of the block benches
+
+| Row | Figure | Limit | typical | slow_cold | fast_hot |
+|---|---|---|---|---|---|
+| sampler_gate_order | sampler_hold.gate_order_ns | at least 0 ns | 0.636 | 0.799 | 0.582 |
+| sampler_gain | sampler_hold.hold_gain | reported | 1.0027 | 1.0022 | 1.0035 |
+| sampler_droop | sampler_droop.droop_lsb | at most 0.25 LSB | 0.039 | 0.003 | 0.367, missed |
+| sampler_droop_low_supply | the same at vdd = 1.08 V | at most 0.25 LSB | | | 0.355, missed |
+| comparator_residual | sampler_droop.decision_loss_lsb | at most 0.25 LSB | 0.215 | 0.042 | 1.126, missed |
+| sampler_settle | sampler_settle.settle_lsb | at most 0.25 LSB | 0.00006 | 0 | 0.0005 |
+| sampler_reset | sampler_settle.reset_lsb | at most 0.25 LSB | 0 | 0 | 0 |
+| comparator_decision | comparator_decision.decision_ns | at most 868 ns | 4.29 | 7.07 | 3.57 |
+| cdac_lsb_low | cdac_lsb_range.lsb_low_v | at least 0.2 V | 0.2123 | 0.2125 | 0.2122 |
+| cdac_lsb_high | cdac_lsb_range.lsb_high_v | at most 1.0 V | 0.9876 | 0.9875 | 0.9876 |
+| drivers_settle | drivers_settle.settle_lsb | at most 0.1 LSB | 0.0028 | 0.0012 | 0.0211 |
+
+The limits are the lines of the plan's budget: top-plate droop at full scale 0.25 LSB, residual kickback 0.25 LSB,
+sampling settled to 0.25 LSB, reference settling at the falling edge 0.1 LSB, and each decision within half a clock.
+The droop is held for ten clocks at 0.76 V and 0.68 V differential with the comparator idle. The residual is the
+top-plate difference that each of ten decisions at 0.76 V takes, after the comparator reset, less the idle droop.
+The LSB-side range is read at the end of each phase of the calibration pattern with every residue move one way, at
+trim codes 0 and 15. The peaks at the switching edges, printed beside it, reach 1.048 V for a few nanoseconds.
+
+Two of these rows are missed at fast_hot and stand in the list of open items:
+
+- sampler_droop: most of the 0.367 LSB is gate current of the comparator's input transistor at the low plate, whose
+  drain is precharged to vdd. With the comparator replaced by 8 fF the droop is 0.114 LSB.
+- comparator_residual: while the comparator clock is high, which is the whole low half of the system clock, the
+  input transistor at the high plate draws gate current with its source and drain near ground. A clock high for a
+  quarter of that time took a quarter of the charge.
+
+Both come from the comparator's input pair (2 um by 0.7 um) and are mended there, by a smaller pair or by ending the
+evaluation once the latch has decided.
+
+## Crossings
+
+The crossings run each block's shortest bench at the corners between those of the sign-off. They are set in
+`crossings/adc.toml`, which holds the same cells, [spice] options and references as `signoff/adc.toml`, its own
+rows with the limits above and the comparator's noise limit, and is kept out of `signoff/` so that CI does not run
+it. The array bench joins the list when it is added to that file and to `CROSSING_BENCHES` in the Makefile.
+
+| Corner | Process | vdd | Temperature | Passives |
+|---|---|---|---|---|
+| slow_hot | ss | 1.08 V | 70 C | typical |
+| fast_hot_low | ff | 1.08 V | 70 C | typical |
+| fast_cold_high | ff | 1.32 V | 0 C | typical |
+| slow_bcs | ss | 1.2 V | 27 C | bcs |
+| fast_wcs | ff | 1.2 V | 27 C | wcs |
+
+Run them with
+
+```
+make -j3 crossings
+```
+
+which runs `signoff sim crossings/adc.toml BENCH --corner C --out build/crossings/BENCH/C/run` for every bench and
+corner, three at once, keeps each result in `build/crossings/BENCH/C/result.txt`, prints every row and fails if a
+row is missed or a run stops.
+
+Results of `make -j3 crossings` on 2026-12-25 at commit 212a858 with working-tree changes (the sampler, the block
+benches and the configurations described here). The sampler_droop bench was run again at every crossing after its
+clocked run was given a smaller time step, and those figures are shown.
+
+| Row | Limit | slow_hot | fast_hot_low | fast_cold_high | slow_bcs | fast_wcs |
+|---|---|---|---|---|---|---|
+| sampler_gate_order | at least 0 ns | 0.942 | 0.727 | 0.478 | 0.715 | 0.572 |
+| sampler_gain | reported | 1.0025 | 1.0032 | 1.0031 | 1.0026 | 1.0028 |
+| sampler_droop | at most 0.25 LSB | 0.032 | 0.328, missed | 0.162 | 0.015 | 0.148 |
+| comparator_residual | at most 0.25 LSB | 0.071 | 1.040, missed | 0.654, missed | 0.062 | 0.734, missed |
+| sampler_settle | at most 0.25 LSB | 0.00006 | 0.0005 | 0.0003 | 0 | 0.0003 |
+| sampler_reset | at most 0.25 LSB | 0 | 0.0004 | 0 | 0 | 0 |
+| comparator_decision | at most 868 ns | 6.25 | 3.64 | 3.33 | 5.79 | 3.50 |
+| comparator_noise | at most 0.5 mV rms | 0.306 | 0.322 | 0.261 | stopped | 0.280 |
+| comparator_offset | reported | 0.013 mV | 0.0003 mV | 0.012 mV | stopped | 0.009 mV |
+| cdac_lsb_low | at least 0.2 V | 0.2124 | 0.2126 | 0.2122 | 0.2122 | 0.2124 |
+| cdac_lsb_high | at most 1.0 V | 0.9875 | 0.9874 | 0.9876 | 0.9876 | 0.9875 |
+| drivers_settle | at most 0.1 LSB | 0.0022 | 0.0117 | 0.0090 | 0.0019 | 0.0079 |
+
+The array, the drivers and the comparator's decision work at every crossing. Three blocks miss or stop:
+
+- The sampler's droop misses at fast_hot_low (ff, 1.08 V, 70 C), the case of finding R5 of the design review, with
+  0.328 LSB. It has the cause given above and is kept as the row sampler_droop_low_supply, at fast_hot with
+  vdd = 1.08 V.
+- The comparator's residual misses at every fast crossing, as it does at fast_hot. The row comparator_residual at
+  fast_hot already covers it.
+- The comparator bench (`benches/comparator.sp`) stops with "timestep too small" at slow_bcs in the second step of
+  its offset search, so it gives no noise or offset there. Its search goes on after the failed transient and reads
+  the last point, so the sign-off's refusal of the run is what keeps a wrong offset out. It is not mended.
+
+The droop bench also stopped at slow_bcs in its first crossings run, in the clocked case at the start of a decision.
+Its clocked run now takes steps of 2 ns at most and runs at every corner.
