@@ -7,13 +7,13 @@
 
 * One segment a trim code: preset pattern A with the top plates and LSB-side nodes held, release them, return
 * every unit to vcm, then pulse each group up and back, MSB first.
-.param tseg = 5.6u
+.param tseg = 2.8u
 .param tedge = 5n
-.param trelease = 600n
-.param treturn = 1000n
-.param tgroup = 1400n
-.param tslot = 400n
-.param twidth = 200n
+.param trelease = 300n
+.param treturn = 500n
+.param tgroup = 700n
+.param tslot = 200n
+.param twidth = 100n
 
 * supply, references and common mode through their source impedances
 vdd vdd 0 {vdd}
@@ -120,7 +120,7 @@ cw_bn2 bn2 0 0.5f
 cw_bn1 bn1 0 0.5f
 cw_bn0 bn0 0 0.5f
 
-.tran 5n {16 * tseg} 0 5n
+.tran 5n {16 * tseg} 0 20n
 .save v(topp) v(topn) v(xcdac.lsbp) v(xcdac.lsbn) v(t3) v(t2) v(t1) v(t0) v(s_inner) v(lo5)
 + v(hi9) v(hi8) v(hi7) v(hi6) v(hi5) v(c_hi4) v(c_hi3) v(c_hi2) v(c_hi1) v(c_hi0)
 

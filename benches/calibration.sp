@@ -10,15 +10,18 @@ vinp vinp_s 0 {vcm}
 vinn vinn_s 0 {vcm}
 
 * bridge skew and comparator offset for the trim-loop cases, both zero by default
-* A skew above zero adds a share of the 22.5 fF bridge (xcbp and xcbn of cdac, 3.82 um square) across each
-* bridge. A skew below zero loads each LSB-side node with 15 bridges per unit of skew, which gives the bridge
-* error of a bridge smaller by that share.
+* A skew above zero puts a MIM of that share of the drawn bridge's area across each bridge. A skew below zero
+* loads each LSB-side node with a MIM of 15 bridge areas per unit of skew, which gives the bridge error of a
+* bridge smaller by that share. At zero skew both shrink to a few attofarads.
+.include ../build/gds/cdac_bridge.spice
 .param bridge_skew = 0
 .param offset_mv = 0
-cskew_bridge_p xdut.topp xdut.xcdac.lsbp {max(bridge_skew, 0) * 22.5f + 1e-21}
-cskew_bridge_n xdut.topn xdut.xcdac.lsbn {max(bridge_skew, 0) * 22.5f + 1e-21}
-cskew_load_p xdut.xcdac.lsbp 0 {max(-bridge_skew, 0) * 15 * 22.5f + 1e-21}
-cskew_load_n xdut.xcdac.lsbn 0 {max(-bridge_skew, 0) * 15 * 22.5f + 1e-21}
+.param skew_up = {cdac_bridge_side * sqrt(max(bridge_skew, 1e-6))}
+.param skew_down = {cdac_bridge_side * sqrt(15 * max(-bridge_skew, 1e-6 / 15))}
+xskew_bridge_p xdut.topp xdut.xcdac.lsbp cap_cmim w={skew_up} l={skew_up}
+xskew_bridge_n xdut.topn xdut.xcdac.lsbn cap_cmim w={skew_up} l={skew_up}
+xskew_load_p xdut.xcdac.lsbp 0 cap_cmim w={skew_down} l={skew_down}
+xskew_load_n xdut.xcdac.lsbn 0 cap_cmim w={skew_down} l={skew_down}
 .csparam offset_v = {offset_mv * 1m}
 
 * start from zero with every source ramping up, because the controller's outputs are unknown at the operating point

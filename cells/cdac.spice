@@ -61,7 +61,7 @@ xcp1_0 lsbp bp1 cap_cmim w=3.1u l=3.1u
 xcp0_0 lsbp bp0 cap_cmim w=3.1u l=3.1u
 
 * p bridge
-xcbp topp lsbp cap_cmim w=3.82u l=3.82u ; sized for zero bridge error at trim code 8
+xcbp topp lsbp cap_cmim w=3.95u l=3.95u ; sized for zero bridge error at trim code 8 on the extracted array
 
 * p trim load, Ct about 0.75 Cu a unit
 * The gate sits on the lsbp side and an idle unit is parked at vcm behind it, so no junction
@@ -146,7 +146,7 @@ xcn1_0 lsbn bn1 cap_cmim w=3.1u l=3.1u
 xcn0_0 lsbn bn0 cap_cmim w=3.1u l=3.1u
 
 * n bridge
-xcbn topn lsbn cap_cmim w=3.82u l=3.82u ; sized for zero bridge error at trim code 8
+xcbn topn lsbn cap_cmim w=3.95u l=3.95u ; sized for zero bridge error at trim code 8 on the extracted array
 
 * n trim load, Ct about 0.75 Cu a unit
 * The gate sits on the lsbn side and an idle unit is parked at vcm behind it, so no junction
