@@ -46,8 +46,8 @@ specification, and was changed as each finding below says. A second reading of t
        1.08 V their PMOS have 80 mV of reverse gate drive. About 1 fC leaks before the first move.
      - costs margin at the crossing
      - The top plate is reset through the inner gate with the tie on and the outer gate off. No separate gate.
-     - ``benches/blocks/sampler_droop.sp`` at ff, 1.08 V, 70 C: -0.11 LSB of differential droop over 10 clocks
-       at 0.68 V input
+     - bench sampler_droop, row sampler_droop_low_supply at fast_hot with vdd = 1.08 V (0.76 and 0.68 V held
+       over ten clocks), and the same bench at ff, 1.08 V, 70 C in the crossings
    * - R6
      - At exact mid-scale the first decision is a tie, so any flip reads a whole LSB.
      - costs supply_ripple margin
@@ -93,4 +93,125 @@ specification, and was changed as each finding below says. A second reading of t
        only the extracted array shows it.
      - blocks linearity and bridge_error on silicon
      - Judge convert and calibration with the extracted cdac at every corner, and take the model's weights from it.
-     - open item until the drawn cdac exists
+     - every bench of the converter simulates the extracted cdac; row array_weights judges every group's weight
+       on it, and the planted layout fault bottom_plate_beside_top (1.6 fF from bp8 to topp) must fail that row
+
+Review of the first whole converter
+-----------------------------------
+
+The first whole converter was read as netlists and run again at typical with its inner nodes saved. It worked at
+every corner it was run at. The findings below are weak points in the circuit and the benches, each mended as
+stated. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - D1
+     - s_outer and s_inner fell within 10 ps of each other at the end of sampling, so the midpoint tie turned on
+       while the inner gate was still closing. The held difference stepped by +0.88 mV at +330 mV in, and a control
+       edge 0.3 ns early moved the held step at +0.68 V from +1.80 mV to -11.3 mV.
+     - costs linearity and gain margin
+     - The inner gate follows s_inner alone. The outer gate's enable is s_outer AND s_inner through a NAND and two
+       slow inverters, and the tie is on while that enable is low, so the inner gate closes 0.48 to 0.94 ns before
+       the outer gate and the tie at every corner and crossing. The controller is unchanged.
+     - bench sampler_hold before and after at the three corners (held step at -0.68, 0 and +0.68 V, table in
+       ``doc/crossings.md``); row sampler_gate_order at every corner
+   * - D2
+     - The ripple bench read whole codes at the centre of a code, so a true mean shift of 0.4 LSB read 0.
+     - hides faults in supply_ripple
+     - RIPPLE_FIX
+     - RIPPLE_RUN
+   * - D3
+     - The block benches named the kit by an absolute path, and a script of the project set their corners.
+     - breaks the set-up on another machine
+     - Every block bench is a bench of ``signoff/adc.toml`` (cells, models, corner and parameters from the
+       sign-off), the script is deleted, and no project file names an absolute path. Block figures that guard a
+       design case are rows of the project's own (sampler_gate_order, sampler_droop, sampler_droop_low_supply,
+       comparator_residual, sampler_settle, sampler_reset, comparator_decision, cdac_lsb_low, cdac_lsb_high,
+       drivers_settle).
+     - ``signoff run signoff/adc.toml`` runs every block bench at the three corners; ``make crossings`` runs them
+       at the five crossings from ``crossings/adc.toml``
+   * - D4
+     - The open items held a script of the project's own to measure LU.b and the wide-metal spacing, which the
+       sign-off's DRC already runs from the kit's main deck.
+     - a check written twice
+     - No project script measures either rule. The layout script meets both by construction (substrate ties in
+       the switch row within 20 um of every N+ active, Metal4 and Metal5 spacing from the rule table for the width
+       of each line), and the item left the list.
+     - DRC of the drawn array in ``signoff run signoff/cdac.toml``, where LU.b, M4.e and M5.e run
+   * - D5
+     - A whole-converter clock cost about 5.5 s of one core, and CI took 31 to 34 minutes before any extracted
+       array or fault.
+     - costs the 30-minute CI aim
+     - SPEED_FIX
+     - SPEED_RUN
+   * - D6
+     - The trim reached -5.5 to +3.0 LSB around the schematic's bridge, and the skewed calibration cases typed
+       the 22.5 fF bridge again.
+     - costs bridge_error margin on the extracted array
+     - The drawn array's LSB-side wiring moved the best trim code from 8 to 6 (bridge of 3.82 um). The bridge is
+       now 3.95 um, which puts code 8 nearest zero error on the extracted array at typical (+0.03 LSB) and
+       slow_cold (-0.10 LSB) and code 7 at fast_hot (-0.16 LSB, code 8 at +0.18 LSB). The range is -5.4 to
+       +3.0 LSB at typical. The layout script writes the drawn bridge's side beside the GDS, and the skewed cases
+       scale it.
+     - array bench prints the bridge error at all 16 trim codes on the extracted array at every corner; row
+       bridge_error_skewed on the extracted array
+
+Review of the changed plan
+--------------------------
+
+The changed parts of the plan (the drivers split, the layout, the sampling order, the model, the ripple read, the
+array's own row and the crossings) were read once more against the specification by hand arithmetic. Each finding
+changed the plan as stated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - E1
+     - Code plus top-plate residue gives back the sampled input whatever the comparator decided, so six flipped
+       first decisions (a 1.0 LSB mean code shift) read 0.
+     - hides faults in supply_ripple
+     - The row's figure stays the mean code shift, with the inputs spread over one LSB (see D2). No residue read
+       is used.
+     - RIPPLE_RUN_E1
+   * - E2
+     - In one 8 by 8 grid a side, the LSB-side units and their path to the bridge cut the MSB top plate in two,
+       because top plates join only through TopMetal1.
+     - blocks DRC, LVS and every row on the extracted array
+     - Each side has a 7 by 5 MSB block that carries only its top plate and a separate 4 by 4 LSB block beside the
+       bridge and the trim loads.
+     - DRC clean and LVS matched in ``signoff run signoff/cdac.toml``
+   * - E3
+     - A driven wire coupling 1 fF to a top plate moves that group's weight by about 1 LSB while the bridge read
+       and the four DC points still pass.
+     - hides layout faults
+     - Row array_weights judges every group's weight at the best trim code against its binary share of the 16 Cu
+       group's step, the bridge error among them.
+     - array bench at every corner; the planted fault bottom_plate_beside_top must fail array_weights, and so must
+       the circuit fault drivers_unmirrored
+   * - E4
+     - A sampling gain from the array's totals counts the attenuation twice and moves the model's outer codes by
+       16 to 18 LSB.
+     - blocks model_agreement
+     - The model will take its sampling gain from the sampler bench, whose held difference over the input is
+       printed as sampler_hold.hold_gain (1.0022 to 1.0035), and only C_top from the array.
+     - model bench, open with the model
+   * - E5
+     - The time budget assumed 3 s a clock against 5.5 s measured, before the array's configuration, the flow and
+       the faults.
+     - costs the 30-minute CI aim
+     - The cost of a clock was cut first (see D5), and the array bench was kept short because its faults rerun it
+       at every corner.
+     - CI prints the wall time of each configuration

@@ -56,7 +56,8 @@ Everything not yet met or built is listed, with its reason, in `signoff/pending`
 ## Running it
 
 You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE and its `vlnggen` script, Verilator,
-Icarus Verilog, Yosys, Python 3 with pytest, and `signoff`, the sign-off tool that the project needs. Only a
+Icarus Verilog, Yosys, Magic, Netgen, KLayout, Python 3 with pytest, a Python with the `klayout` module named by
+`$PYTHON_EXE`, and `signoff`, the sign-off tool that the project needs. Only a
 `signoff run` whose last line reads `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has failures
 that are all on the list of open items in `signoff/pending`, so it is not signed off.
 
@@ -78,7 +79,8 @@ make check
 | Block | File | Contents |
 |---|---|---|
 | sampler | cells/sampler.spice | per side a T-switch of two CMOS transmission gates with a midpoint tie to Vcm; the inner gate sets the sampling instant, and the outer gate and the tie follow it after a delay of about 0.6 ns |
-| cdac | cells/cdac.spice | per side the split cap_cmim array (MSB 16 8 4 2 1 Cu, LSB 8 4 2 1 Cu and a dummy), bridge, 4-bit trim array, three-level drivers and the three-level LSB-node reset |
+| drivers | cells/drivers.spice | three-level bottom-plate drivers (Vrefp, Vcm, Vrefn), one per capacitor group and side, with the hold gating of the single-sided calibration moves |
+| cdac | cells/cdac.spice, layout/cdac.py | the drawn core: per side the split cap_cmim array (MSB 16 8 4 2 1 Cu, LSB 8 4 2 1 Cu and a dummy), the 3.95 um bridge, the 4-bit trim array with its switches and complements, and the three-level LSB-node reset |
 | comparator | cells/comparator.spice | StrongARM latch, output inverters and an SR-NOR latch held in a defined state during reset |
 | sar_adc | cells/sar_adc.spice | analog top with the kit buffers that stand for the controller's output drivers |
 | sar_controller | rtl/sar_controller.sv | calibration and SAR sequence |
@@ -98,6 +100,30 @@ with a 32-bit shift, so the wrapper `sim/sar_controller_cosim.sv` gives the 47 o
 | cal_done | out | high after the calibration, until reset |
 | trim[3:0] | out | the trim code in use |
 | vdd, vss | supply | 1.2 V, ground |
+
+### Layout of the array
+
+`layout/cdac.py` draws `cdac` with the kit's cap_cmim and MOS PCells and draws every wire itself. `make
+build/gds/cdac.gds` runs it with `$PYTHON_EXE`, and `make check` builds it before the sign-off. Each side has a 7 by
+5 MSB block in common-centroid order, with the 1 Cu unit at its centre and dummies in the free corners, that carries
+only its top plate on TopMetal1, and a separate 4 by 4 common-centroid block of the LSB-side units beside the bridge
+and the trim loads. The two sides are mirrored about the array's vertical axis, a ring of dummy units with both
+plates on vss closes the blocks in, and the trim switches, trim complements and LSB-node reset sit in one row along
+the bottom edge, where the bottom-plate lines leave the array. The array is 174 um by 52 um.
+
+![Layout of the array](doc/cdac_layout.png)
+
+Every top-plate joint on TopMetal1 crosses the Metal5 margin of a unit and couples about 0.1 fF to its bottom plate,
+so four inner joints are left open and every group has three joints a unit (`doc/failures/cdac-top-plate-joints.md`).
+The script also writes `build/gds/cdac_bridge.spice` with the drawn bridge's side, which the calibration bench
+scales for its skewed-bridge cases.
+
+`signoff run signoff/cdac.toml` runs the kit's DRC deck, LVS, capacitance-only extraction and the array bench on
+the extracted netlist at the three corners, and the extracted netlist stands for `cdac` in every bench of
+`signoff/adc.toml`. Two rules of the kit, LU.b (every N+ active within 20 um of a substrate tie) and the spacing
+beside wide Metal1 to Metal5 lines, are met by construction: the switch row carries its own substrate ties, and the
+script spaces each line by the rule for its width. No script of the project measures either rule, because the
+sign-off's DRC runs both from the kit's main deck and the project writes no check that the sign-off makes.
 
 ### Calibration
 

@@ -104,7 +104,7 @@ evaluation once the latch has decided.
 The crossings run each block's shortest bench at the corners between those of the sign-off. They are set in
 `crossings/adc.toml`, which holds the same cells, [spice] options and references as `signoff/adc.toml`, its own
 rows with the limits above and the comparator's noise limit, and is kept out of `signoff/` so that CI does not run
-it. The array bench joins the list when it is added to that file and to `CROSSING_BENCHES` in the Makefile.
+it. The array bench runs there on the extracted array, as in `signoff/cdac.toml`.
 
 | Corner | Process | vdd | Temperature | Passives |
 |---|---|---|---|---|
@@ -142,6 +142,19 @@ clocked run was given a smaller time step, and those figures are shown.
 | cdac_lsb_low | at least 0.2 V | 0.2124 | 0.2126 | 0.2122 | 0.2122 | 0.2124 |
 | cdac_lsb_high | at most 1.0 V | 0.9875 | 0.9874 | 0.9876 | 0.9876 | 0.9875 |
 | drivers_settle | at most 0.1 LSB | 0.0022 | 0.0117 | 0.0090 | 0.0019 | 0.0079 |
+
+The array bench joined the crossings after the array was drawn with its 3.95 um bridge, and ran on the extracted
+array at every crossing on 2026-12-25 at commit 1e9d93c with working-tree changes (the configuration's `cdac`
+layout key and the bench itself), through `make build/crossings/array/C/result.txt` and the same `signoff sim`
+command.
+
+| Figure | slow_hot | fast_hot_low | fast_cold_high | slow_bcs | fast_wcs |
+|---|---|---|---|---|---|
+| array_weights (within 1 LSB) | 0.190 | 0.181 | 0.217 | 0.182 | 0.214 |
+| bridge error at trim code 0 | -5.360 | -5.367 | -5.383 | -5.161 | -5.549 |
+| bridge error at trim code 8 | +0.044 | +0.031 | +0.030 | +0.187 | -0.094 |
+| bridge error at trim code 15 | +2.964 | +2.946 | +2.952 | +3.081 | +2.848 |
+| trim code nearest zero | 8 | 8 | 8 | 7 | 8 |
 
 The array, the drivers and the comparator's decision work at every crossing. Three blocks miss or stop:
 
