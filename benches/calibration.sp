@@ -16,12 +16,14 @@ vinn vinn_s 0 {vcm}
 .include ../build/gds/cdac_bridge.spice
 .param bridge_skew = 0
 .param offset_mv = 0
-.param skew_up = {cdac_bridge_side * sqrt(max(bridge_skew, 1e-6))}
-.param skew_down = {cdac_bridge_side * sqrt(15 * max(-bridge_skew, 1e-6 / 15))}
-xskew_bridge_p xdut.topp xdut.xcdac.lsbp cap_cmim w={skew_up} l={skew_up}
-xskew_bridge_n xdut.topn xdut.xcdac.lsbn cap_cmim w={skew_up} l={skew_up}
-xskew_load_p xdut.xcdac.lsbp 0 cap_cmim w={skew_down} l={skew_down}
-xskew_load_n xdut.xcdac.lsbn 0 cap_cmim w={skew_down} l={skew_down}
+xskew_bridge_p xdut.topp xdut.xcdac.lsbp cap_cmim w={cdac_bridge_side*sqrt(max(bridge_skew,1e-6))}
++ l={cdac_bridge_side*sqrt(max(bridge_skew,1e-6))}
+xskew_bridge_n xdut.topn xdut.xcdac.lsbn cap_cmim w={cdac_bridge_side*sqrt(max(bridge_skew,1e-6))}
++ l={cdac_bridge_side*sqrt(max(bridge_skew,1e-6))}
+xskew_load_p xdut.xcdac.lsbp 0 cap_cmim w={cdac_bridge_side*sqrt(max(-15*bridge_skew,1e-6))}
++ l={cdac_bridge_side*sqrt(max(-15*bridge_skew,1e-6))}
+xskew_load_n xdut.xcdac.lsbn 0 cap_cmim w={cdac_bridge_side*sqrt(max(-15*bridge_skew,1e-6))}
++ l={cdac_bridge_side*sqrt(max(-15*bridge_skew,1e-6))}
 .csparam offset_v = {offset_mv * 1m}
 
 * start from zero with every source ramping up, because the controller's outputs are unknown at the operating point
