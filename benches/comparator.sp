@@ -46,6 +46,11 @@ save v(clk) v(outp) v(outn) v(xdut.latp) v(xdut.latn)
 
 * measure the integration time
 tran 0.2n 1.4u 0 1n
+let finish = time[length(time)-1]
+if finish < 1.399e-6
+  echo error: transient stopped before the integration time was found
+  quit 1
+end
 let tint = -1
 let tintn = -1
 meas tran tint trig v(clk) val={vsupply/2} rise=1 targ v(xdut.latp) val={0.95*vsupply} fall=1 > /dev/null
@@ -76,7 +81,9 @@ print noise_mv
 
 * find the trip point by bisection
 * Every comparison starts from a fresh operating point with the latch reset, so no decision
-* carries memory into the next one.
+* carries memory into the next one. Steps are capped at 0.1 ns, because near the trip point the
+* latch edges otherwise stop the run with "timestep too small" at ss with bcs passives. A run
+* that stops early would leave its last point to be read as a decision, so it ends the deck.
 save v(outp)
 set low = -40e-3
 set high = 40e-3
@@ -86,7 +93,12 @@ while $count < 17
   set middle = "$&mid"
   alterparam vid = $middle
   reset
-  tran 0.5n 1.3u 0 2n
+  tran 0.5n 1.3u 0 0.1n
+  let finish = time[length(time)-1]
+  if finish < 1.299e-6
+    echo error: transient stopped at vid $middle
+    quit 1
+  end
   let decision = v(outp)[length(v(outp))-1]/vsupply
   if decision > 0.8
     set high = $middle

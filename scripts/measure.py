@@ -110,6 +110,28 @@ def mean_code_shift(quiet_codes, disturbed_codes):
     return sum(disturbed_codes) / len(disturbed_codes) - sum(quiet_codes) / len(quiet_codes)
 
 
+def spread_code_shift(quiet, disturbed, count, tolerance=0.02):
+    """Mean code shift in LSB of two sets of (input in LSB, code), each spread evenly over one LSB.
+
+    Both sets must hold count inputs a 1/count LSB apart, the same inputs in each, so a constant shift is resolved
+    to 1/count LSB wherever the code transitions lie.
+    """
+    offsets = []
+    for name, pairs in (("without the disturbance", quiet), ("with it", disturbed)):
+        if len(pairs) != count:
+            raise MeasureError(f"{len(pairs)} conversions {name} where {count} were expected")
+        inputs = sorted(offset for offset, _ in pairs)
+        if any(math.isnan(offset) for offset in inputs):
+            raise MeasureError(f"an input {name} is missing")
+        gaps = [later - earlier for earlier, later in zip(inputs, inputs[1:])]
+        if any(abs(gap - 1 / count) > tolerance for gap in gaps):
+            raise MeasureError(f"the inputs {name} are not {1 / count:.3f} LSB apart: {inputs}")
+        offsets.append(inputs)
+    if any(abs(first - second) > tolerance for first, second in zip(*offsets)):
+        raise MeasureError(f"the inputs differ with and without the disturbance: {offsets[0]} and {offsets[1]}")
+    return mean_code_shift([code for _, code in quiet], [code for _, code in disturbed])
+
+
 def bridge_error(return_step, known_step, known_weight=16.0):
     """Bridge error in LSB from the top-plate step of the calibration's return edge.
 

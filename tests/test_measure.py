@@ -104,6 +104,69 @@ def test_mean_code_shift_needs_both_sets():
         measure.mean_code_shift([], [512])
 
 
+def quantise(offsets, shift, transition):
+    """Ideal codes near mid-scale for inputs in LSB, with the 511/512 transition at the given input."""
+    return [(offset, 512 + math.floor(offset + shift - transition)) for offset in offsets]
+
+
+SIX_OFFSETS = [(k + 0.5) / 6 for k in range(6)]
+
+
+def test_spread_code_shift_reads_a_quarter_lsb():
+    # each reading is a whole number of sixths, and over every placement of the transition they average to the shift
+    readings = []
+    for step in range(24):
+        transition = (step + 0.5) / 24
+        quiet = quantise(SIX_OFFSETS, 0, transition)
+        disturbed = quantise(SIX_OFFSETS, 0.25, transition)
+        readings.append(measure.spread_code_shift(quiet, disturbed, 6))
+    assert set(round(6 * reading, 9) for reading in readings) == {1, 2}
+    assert sum(readings) / len(readings) == pytest.approx(0.25)
+
+
+def test_spread_code_shift_known_single_readings():
+    assert measure.spread_code_shift(quantise(SIX_OFFSETS, 0, 0.02), quantise(SIX_OFFSETS, 0.25, 0.02), 6) == (
+        pytest.approx(1 / 6))
+    assert measure.spread_code_shift(quantise(SIX_OFFSETS, 0, 0.27), quantise(SIX_OFFSETS, 0.25, 0.27), 6) == (
+        pytest.approx(2 / 6))
+    assert measure.spread_code_shift(quantise(SIX_OFFSETS, 0, 0.02), quantise(SIX_OFFSETS, 0.5, 0.02), 6) == (
+        pytest.approx(0.5))
+
+
+def test_spread_code_shift_sign_in_both_orders():
+    low = quantise(SIX_OFFSETS, 0, 0.27)
+    high = quantise(SIX_OFFSETS, 0.25, 0.27)
+    assert measure.spread_code_shift(low, high, 6) == pytest.approx(2 / 6)
+    assert measure.spread_code_shift(high, low, 6) == pytest.approx(-2 / 6)
+    assert measure.spread_code_shift(low, list(reversed(high)), 6) == pytest.approx(2 / 6)
+
+
+def test_spread_code_shift_zero_when_unchanged():
+    quiet = quantise(SIX_OFFSETS, 0, 0.4)
+    assert measure.spread_code_shift(quiet, list(quiet), 6) == 0
+
+
+def test_spread_code_shift_rejects_inputs_at_one_point():
+    # every input at the centre of the code cannot resolve less than a whole LSB
+    centred = quantise([0.5] * 6, 0, 0)
+    with pytest.raises(measure.MeasureError, match="apart"):
+        measure.spread_code_shift(centred, quantise([0.5] * 6, 0.4, 0), 6)
+
+
+def test_spread_code_shift_rejects_unmatched_or_missing_inputs():
+    quiet = quantise(SIX_OFFSETS, 0, 0.4)
+    moved = quantise([offset + 0.1 for offset in SIX_OFFSETS], 0, 0.4)
+    with pytest.raises(measure.MeasureError, match="differ"):
+        measure.spread_code_shift(quiet, moved, 6)
+    with pytest.raises(measure.MeasureError, match="expected"):
+        measure.spread_code_shift(quiet, quiet[:5], 6)
+    with pytest.raises(measure.MeasureError, match="expected"):
+        measure.spread_code_shift([], quiet, 6)
+    garbled = [(math.nan, 512)] + quiet[1:]
+    with pytest.raises(measure.MeasureError, match="missing"):
+        measure.spread_code_shift(quiet, garbled, 6)
+
+
 def test_bridge_error_scales_by_known_step():
     # a return step of a quarter of a 16 LSB move is 4 LSB, whichever way the known move went
     assert measure.bridge_error(0.25e-3, 1e-3) == pytest.approx(4.0)

@@ -38,7 +38,10 @@ foreach level 0.45 0.6 0.75
   alterparam common = $level
   reset
   echo running at $level V common mode
-  tran 0.5n 12.3u 0 2n
+
+  * Steps are capped at 0.1 ns, because with steps of up to 2 ns the integration error of the latch
+  * edges is as large as the 0.2 mV input and turns some decisions over.
+  tran 0.1n 12.3u 0 0.1n
 
   * check the reset state while rst_n is low
   let outp_reset = -1

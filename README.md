@@ -158,9 +158,10 @@ record and print the figures. Their tests are in `tests/`.
 | convert | calibration and four unevenly spaced DC inputs between -0.63 V and +0.66 V |
 | track | calibration and 13 conversions of a sine at -1 dB of the span, error against the best-fit sine |
 | calibration | calibration with the residues, codes and LSB-side node range printed, and the static read of the bridge error |
-| ripple | calibration, then two conversions at the centre of code 512 without and six with 30 mV of supply ripple at 1 MHz |
+| ripple | calibration, then six inputs a sixth of an LSB apart across the LSB above the 511/512 transition, converted once without and once with 30 mV of supply ripple at 1 MHz (six ripple phases), and the mean code shift between the two sets |
 | comparator | .noise estimate and offset search on the comparator with its loads |
 | power | supply and reference power over three whole conversions after cal_done, and the supply current in reset |
+| array (`signoff/cdac.toml`) | the extracted array with its drivers, the sampler and the comparator as loads: the bridge error read statically at each of the 16 trim codes, then every group's step at the code nearest zero error against its binary share of the 16 Cu group's step |
 
 Each block also has a short bench of its own under `benches/blocks/`, which loads it with its neighbours and runs
 at every corner of the sign-off. You can run one at one corner with
@@ -176,5 +177,81 @@ The benches, their rows and the last results are described in `doc/crossings.md`
 | comparator_decision | decision time of a 0.2 mV input at 0.45, 0.6 and 0.75 V common mode, reset state, power and kickback |
 | cdac_lsb_range | LSB-side nodes in the calibration pattern with every residue move one way, trim codes 0 and 15 |
 | drivers_settle | moves of groups 9, 8 and 4 and the return to Vcm, error left at the comparator edge |
+
+### Planted faults
+
+Each planted fault is a patch under `tests/faults/` that the sign-off applies to a copy of the project. The
+configuration passes only if the named row fails on that copy.
+
+| Fault | Slip | Row that must fail |
+|---|---|---|
+| drivers_unmirrored | the n-side driver of the 4 Cu group takes the p side's controls, so that group moves both top plates the same way | array_weights |
+| bottom_plate_beside_top | the bit 8 bottom-plate line also runs as a TopMetal2 strap over its MSB block, about 1.6 fF to the top plate, and the layout stays DRC clean and LVS matched | array_weights |
+
+### Simulation cost
+
+A whole-converter run spends nearly all of its time evaluating the transistors. In a convert run at typical,
+loading the matrix took 424 of 469 s, factoring and solving took 30 s and the truncation-error checks 9 s, so the
+cost follows the number of Newton iterations. About 440 time points fall in each clock. Some 170 of them only
+fill the gaps between edges at the 10 ns limit, and most of the rest lie within 10 ns after a clock edge, where the
+clock buffer, the bridges, the kit buffers and the comparator switch in steps of 10 to 100 ps. On their own, the bridges and the controller in d_cosim take 1 s for 96 clocks, and `linearize`,
+`wrdata` and the figure script take about 1.4 s a run.
+
+The sign-off runs every deck with `method=gear reltol=1e-4 abstol=1e-11 vntol=1e-5 chgtol=1e-15` and
+`set xtrtol=7`, and every converter deck has TMAX 10 ns. ngspice lowers trtol from 7 to 1 wherever XSPICE devices
+are present, which xtrtol undoes, and the smaller chgtol lets the charge of the few-fF latch and buffer nodes
+limit their own step. The failure note "Whole-converter runs stopped at clock edges with NaN" gives the reason.
+
+The convert run below has 96 clocks and uses the cells of commit 5174892. Each setting ran through `signoff sim`
+on a copy of `signoff/adc.toml` that differs only in its `[spice]` options and the deck's TMAX, on 2026-12-25
+with other runs sharing the machine. Seconds are CPU time of one core.
+
+| Setting | Newton iterations | Points accepted / rejected | s a clock, typical | s a clock, slow_cold |
+|---|---|---|---|---|
+| before: default chgtol, trtol 1 | 162,241 | 41,844 / 10,427 | 4.9 | 5.0, stopped at 30.39 us |
+| after: chgtol 1e-15, xtrtol 7 | 160,578 | 41,715 / 10,306 | 4.7 | 4.9 |
+| after, with TMAX 50 ns | 135,885 | 28,914 / 10,385 | 4.4 | 4.5 |
+| after, with chgtol 1e-16 | 220,806 | 57,409 / 17,722 | 6.4 | 6.5 |
+| before, with xtrtol 7 | 116,349 at slow_cold | 29,487 / 4,878 at slow_cold | stopped at 117.19 us | 3.4 |
+
+To price one setting at a time, the first 17.6 clocks (power-up and the start of the calibration) ran at typical
+with one change from the setting before.
+
+| Change | Newton iterations | CPU s |
+|---|---|---|
+| none | 26,947 | 71 |
+| every node saved, in place of the 15 that the scripts read | 26,947 | 83 |
+| abstol and vntol at their defaults | 27,447 | 78 |
+| trapezoidal integration | 22,475 | 58 |
+| reltol 1e-3 | 19,582 | 57 |
+| xtrtol 7 | 20,659 | 59 |
+| chgtol 1e-15 and xtrtol 7 | 26,843 | 73 |
+| chgtol 1e-15, xtrtol 7 and TMAX 50 ns | 22,240 | 54 |
+
+xtrtol 7 alone saves a quarter of the iterations, but it stopped the convert run at typical. chgtol 1e-15 takes
+the saving back on the small nodes, so the setting after costs what the setting before did. TMAX 50 ns removes the
+points that only the 10 ns limit placed between edges, 16% of the iterations, but with it the ripple run at
+typical stopped at 52.09 us on the extracted array, so every deck keeps 10 ns. Trapezoidal integration and
+reltol 1e-3 also save a fifth to a quarter and are not used. Trapezoidal integration stopped the ripple run at
+slow_cold before, and reltol 1e-3 accepts a Newton solution once its iterates agree within 0.6 mV on a 0.6 V
+node (0.4 LSB) and loosens every truncation tolerance tenfold. Saving every node costs 16%, so a deck saves only what its script reads.
+
+Every setting that finished gave the same codes and figures.
+
+| Corner | Setting | Codes at -630, -250, +110, +660 mV | INL, gain, offset | Trim code after each pass | Bridge error |
+|---|---|---|---|---|---|
+| typical | before | 95, 346, 584, 948 | 0.173 LSB, 3.322 %, -0.065 LSB | 8, 8 | -0.103 LSB |
+| typical | after, also with TMAX 50 ns or chgtol 1e-16 | 95, 346, 584, 948 | 0.173 LSB, 3.322 %, -0.065 LSB | 8, 8 | -0.103 LSB |
+| slow_cold | before | convert stopped | | 9, 8 | -0.130 LSB |
+| slow_cold | after, also with TMAX 50 ns or chgtol 1e-16 | 97, 347, 584, 946 | 0.060 LSB, 2.837 %, 0.099 LSB | 9, 8 | -0.130 LSB |
+
+The trim codes and bridge errors come from the calibration bench, run with the setting before and with the
+setting after at TMAX 50 ns, and its static reads of the top plates agreed within 0.2 uV. With the extracted array (2026-12-25), the convert run at
+slow_cold finished before and after with the same figures (INL 0.139 LSB, gain 4.537 %, offset -0.101 LSB) at
+6.6 and 6.7 s a clock. A clock therefore still costs about 5 s at typical. The edges carry the cost, and no
+setting that shortened them finished every run.
+
+To price a setting of your own, copy the deck under `build/`, add `rusage all` after `run`, and run it with
+`signoff sim` on a copy of the configuration with other `[spice]` options.
 
 The design review of the plan is in `doc/design_review.rst`, and the design failures met are in `doc/failures/`.
