@@ -128,6 +128,10 @@ Results of `make -j3 crossings` on 2026-12-25 at commit 212a858 with working-tre
 benches and the configurations described here). The sampler_droop bench was run again at every crossing after its
 clocked run was given a smaller time step, and those figures are shown.
 
+These runs used the simulator options of that commit (gear, reltol 1e-4, abstol 1e-11, vntol 1e-5). The
+configuration now carries chgtol 1e-15 and xtrtol 7 as the sign-off does, and the crossings have not been run
+again with them.
+
 | Row | Limit | slow_hot | fast_hot_low | fast_cold_high | slow_bcs | fast_wcs |
 |---|---|---|---|---|---|---|
 | sampler_gate_order | at least 0 ns | 0.942 | 0.727 | 0.478 | 0.715 | 0.572 |
