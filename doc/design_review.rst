@@ -125,8 +125,12 @@ stated. No limit was eased.
    * - D2
      - The ripple bench read whole codes at the centre of a code, so a true mean shift of 0.4 LSB read 0.
      - hides faults in supply_ripple
-     - RIPPLE_FIX
-     - RIPPLE_RUN
+     - Six inputs a sixth of an LSB apart span one LSB above the 511/512 transition, converted once without ripple
+       and once with it at six evenly spread ripple phases. The figure stays the mean code shift, which now
+       resolves a sixth of an LSB wherever the transition lies.
+     - ripple bench prints each code with its input offset and ripple phase; row supply_ripple_zero stays exactly
+       0; tests of the measurement with a known shift of a quarter LSB (``tests/test_measure.py``,
+       ``tests/test_ripple_figures.py``)
    * - D3
      - The block benches named the kit by an absolute path, and a script of the project set their corners.
      - breaks the set-up on another machine
@@ -149,8 +153,13 @@ stated. No limit was eased.
      - A whole-converter clock cost about 5.5 s of one core, and CI took 31 to 34 minutes before any extracted
        array or fault.
      - costs the 30-minute CI aim
-     - SPEED_FIX
-     - SPEED_RUN
+     - A convert run was profiled at typical and slow_cold: 440 time points a clock, nearly all the time in device
+       evaluation. The settings that cut iterations (TMAX 50 ns, trapezoidal integration, reltol 1e-3, xtrtol 7
+       alone) each stopped a converter run or loosen accuracy near the LSB, so none is used. chgtol 1e-15 with
+       xtrtol 7 made the runs finish at every corner after the drivers split, at 4.7 s a clock in place of 4.9 s.
+       The cost of a clock is not cut further; the table is in the README under "Simulation cost".
+     - convert at typical and slow_cold with each setting through ``signoff sim`` on copies of the configuration;
+       CI prints the wall time of each configuration
    * - D6
      - The trim reached -5.5 to +3.0 LSB around the schematic's bridge, and the skewed calibration cases typed
        the 22.5 fF bridge again.
@@ -185,7 +194,7 @@ changed the plan as stated.
      - hides faults in supply_ripple
      - The row's figure stays the mean code shift, with the inputs spread over one LSB (see D2). No residue read
        is used.
-     - RIPPLE_RUN_E1
+     - the tests of the ripple measurement, including a quarter-LSB shift that reads as a sixth-LSB step
    * - E2
      - In one 8 by 8 grid a side, the LSB-side units and their path to the bridge cut the MSB top plate in two,
        because top plates join only through TopMetal1.
@@ -212,6 +221,7 @@ changed the plan as stated.
      - The time budget assumed 3 s a clock against 5.5 s measured, before the array's configuration, the flow and
        the faults.
      - costs the 30-minute CI aim
-     - The cost of a clock was cut first (see D5), and the array bench was kept short because its faults rerun it
-       at every corner.
+     - The cost of a clock fell only from 4.9 to 4.7 s (see D5), because every faster setting stopped a run. The
+       array bench was kept short, because its faults rerun it at every corner, and no project row moved to the
+       model yet, since the model is not built.
      - CI prints the wall time of each configuration
