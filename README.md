@@ -194,8 +194,9 @@ A whole-converter run spends nearly all of its time evaluating the transistors. 
 loading the matrix took 424 of 469 s, factoring and solving took 30 s and the truncation-error checks 9 s, so the
 cost follows the number of Newton iterations. About 440 time points fall in each clock. Some 170 of them only
 fill the gaps between edges at the 10 ns limit, and most of the rest lie within 10 ns after a clock edge, where the
-clock buffer, the bridges, the kit buffers and the comparator switch in steps of 10 to 100 ps. On their own, the bridges and the controller in d_cosim take 1 s for 96 clocks, and `linearize`,
-`wrdata` and the figure script take about 1.4 s a run.
+clock buffer, the bridges, the kit buffers and the comparator switch in steps of 10 to 100 ps. On their own,
+the bridges and the controller in d_cosim take 1 s for 96 clocks, and `linearize`, `wrdata` and the figure script
+take about 1.4 s a run.
 
 The sign-off runs every deck with `method=gear reltol=1e-4 abstol=1e-11 vntol=1e-5 chgtol=1e-15` and
 `set xtrtol=7`, and every converter deck has TMAX 10 ns. ngspice lowers trtol from 7 to 1 wherever XSPICE devices
@@ -234,7 +235,8 @@ points that only the 10 ns limit placed between edges, 16% of the iterations, bu
 typical stopped at 52.09 us on the extracted array, so every deck keeps 10 ns. Trapezoidal integration and
 reltol 1e-3 also save a fifth to a quarter and are not used. Trapezoidal integration stopped the ripple run at
 slow_cold before, and reltol 1e-3 accepts a Newton solution once its iterates agree within 0.6 mV on a 0.6 V
-node (0.4 LSB) and loosens every truncation tolerance tenfold. Saving every node costs 16%, so a deck saves only what its script reads.
+node (0.4 LSB) and loosens every truncation tolerance tenfold. Saving every node costs 16%, so a deck saves only
+what its script reads.
 
 Every setting that finished gave the same codes and figures.
 
@@ -246,10 +248,11 @@ Every setting that finished gave the same codes and figures.
 | slow_cold | after, also with TMAX 50 ns or chgtol 1e-16 | 97, 347, 584, 946 | 0.060 LSB, 2.837 %, 0.099 LSB | 9, 8 | -0.130 LSB |
 
 The trim codes and bridge errors come from the calibration bench, run with the setting before and with the
-setting after at TMAX 50 ns, and its static reads of the top plates agreed within 0.2 uV. With the extracted array (2026-12-25), the convert run at
-slow_cold finished before and after with the same figures (INL 0.139 LSB, gain 4.537 %, offset -0.101 LSB) at
-6.6 and 6.7 s a clock. A clock therefore still costs about 5 s at typical. The edges carry the cost, and no
-setting that shortened them finished every run.
+setting after at TMAX 50 ns, and its static reads of the top plates agreed within 0.2 uV. With the extracted
+array (2026-12-25), the convert run at slow_cold finished before and after with the same figures (INL 0.139 LSB,
+gain 4.537 %, offset -0.101 LSB) at 6.6 and 6.7 s a clock, and with the setting after the convert run at
+fast_hot and both ripple rows at typical and slow_cold finished as well. A clock therefore still costs about
+5 s at typical. The edges carry the cost, and no setting that shortened them finished every run.
 
 To price a setting of your own, copy the deck under `build/`, add `rusage all` after `run`, and run it with
 `signoff sim` on a copy of the configuration with other `[spice]` options.
