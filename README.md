@@ -20,36 +20,57 @@ difference.
 
 ## Results
 
-The figures below come from the CI run of commit 80a3e78 on 2026-12-24 (`bash .ci/run` in a clean clone, which
-ran `signoff run signoff/adc.toml` and ended in `SIGNOFF OPEN`). Every figure is from the schematic: the blocks
-are simulated as transistors with estimated wire loads, and the controller runs in ngspice through d_cosim. No
-figure comes from an extracted layout or from the model yet.
+The figures below come from the CI run of commit b535cd3 on 2026-12-25 (`bash .ci/run` in a clean clone with an
+empty HOME, which ran `signoff run` on `signoff/adc.toml` and `signoff/cdac.toml`). In every bench of the
+converter the array is the netlist extracted from the drawn `cdac`, and the sampler, drivers and comparator are
+transistor schematics with estimated wire loads. The sign-off's table calls such a row "on the schematic", because
+those blocks are not drawn yet. The array's own row is judged on the extracted array alone with its loads. No figure
+comes from the model yet.
 
 | Row | Limit | Result | Where | Source |
 |---|---|---|---|---|
-| conversion_typical (error against the best-fit sine) | at most 2 LSB | 0.36 LSB | typical | schematic |
-| conversion (four conversions complete, in order, none saturated) | 1 | 1 | every corner | schematic |
-| linearity (worst distance from the best-fit line) | at most 2 LSB | 0.57 LSB | slow_cold (typical 0.18, fast_hot 0.46) | schematic |
-| gain_error | reported | 3.8 to 4.3 % | every corner | schematic |
-| offset_error | reported | -0.14 to +0.06 LSB | every corner | schematic |
-| calibration_time | at most 48 clocks | 45.25 clocks | every corner | schematic |
-| bridge_error (10 mismatch samples) | within 1 LSB | -0.065 to +0.040 LSB | typical | schematic |
-| bridge_error_skewed (bridge 15% small or large, offset -40, 0, +40 mV) | within 1 LSB | -0.23 to +0.33 LSB | typical | schematic |
-| supply_ripple (mean code shift) | at most 1 LSB | 0 LSB | every corner | schematic |
-| supply_ripple_zero (zero-amplitude check of the bench) | 0 LSB | 0 LSB | typical | schematic |
-| comparator_noise | at most 0.5 mV rms | 0.32 mV rms | fast_hot (typical 0.28) | schematic, .noise estimate |
+| conversion_typical (error against the best-fit sine) | at most 2 LSB | 0.77 LSB | typical | extracted array |
+| conversion (four conversions complete, in order, none saturated) | 1 | 1 | every corner | extracted array |
+| linearity (worst distance from the best-fit line) | at most 2 LSB | 0.56 LSB | typical (slow_cold 0.19, fast_hot 0.36) | extracted array |
+| gain_error | reported | 4.8 to 5.3 % | every corner | extracted array |
+| offset_error | reported | -0.06 to +0.03 LSB | every corner | extracted array |
+| calibration_time | at most 48 clocks | 45.25 clocks | every corner | extracted array |
+| bridge_error (10 mismatch samples) | within 1 LSB | +0.008 to +0.109 LSB | typical | extracted array |
+| bridge_error_skewed (bridge 15% small or large, offset -40, 0, +40 mV) | within 1 LSB | -0.24 to +0.31 LSB | typical | extracted array |
+| supply_ripple (mean code shift, inputs spread over one LSB) | at most 1 LSB | 0 LSB | every corner | extracted array |
+| supply_ripple_zero (zero-amplitude check of the bench) | 0 LSB | 0 LSB | typical | extracted array |
+| comparator_noise | at most 0.5 mV rms | 0.31 mV rms | fast_hot (typical 0.28, slow_cold 0.23) | schematic, .noise estimate |
 | comparator_offset (sigma of 10 samples) | reported | 5.9 mV | typical | schematic |
-| power | at most 8 uW | open: analog part 0.126 uW, controller not yet routed | typical | schematic |
+| array_weights (worst group weight error at the best trim code) | within 1 LSB | 0.24 LSB | slow_cold (typical 0.17, fast_hot 0.19) | extracted array |
+| power | at most 8 uW | open: analog part 0.138 uW, controller not yet routed | typical | extracted array |
 | model_agreement, model_sndr, model_dnl, model_inl | | open: the model is not built | | |
 | logic_bench, logic_reset | | open: the model's logic bench is not built | | |
 | flow_violations, flow_setup_slack, flow_hold_slack | | open: the controller is not hardened | | |
 
-The analog power at typical is 0.113 uW from the supply and 0.013 uW from the references, over three whole
-conversions after cal_done. While rst_n is low the supply draws 16 nA and the comparator's latch holds outp at 0 V
-and outn at 1.2 V. The four DC inputs of the convert bench at typical (-630, -250, +110 and +660 mV) gave codes 92,
-345, 585 and 951. A convert run of 96 clocks took 5.5 s a clock at slow_cold and at typical (wall time from
-deck to waveform file, one thread each, with eight runs sharing the eight cores), and the whole CI run took 31
-minutes, of which `signoff run` took 1846 s.
+The rows of the project's own, from the block benches and the trim loop, came out as follows in the same run.
+
+| Row | Limit | Result | Where |
+|---|---|---|---|
+| sampler_gate_order | at least 0 ns | 0.58 ns | fast_hot (slow_cold 0.80) |
+| sampler_gain | reported | 1.0020 to 1.0035 | every corner |
+| sampler_droop | at most 0.25 LSB | missed: 0.35 LSB | fast_hot (typical 0.04, slow_cold 0.004) |
+| sampler_droop_low_supply | at most 0.25 LSB | missed: 0.34 LSB | fast_hot at 1.08 V |
+| comparator_residual | at most 0.25 LSB | missed: 1.08 LSB | fast_hot (slow_cold 0.04) |
+| sampler_settle | at most 0.25 LSB | 0.0005 LSB | fast_hot |
+| sampler_reset | at most 0.25 LSB | 0 LSB | every corner |
+| comparator_decision | at most 868 ns | 7.2 ns | slow_cold |
+| cdac_lsb_low, cdac_lsb_high | 0.2 to 1.0 V | 0.212 to 0.989 V | every corner |
+| drivers_settle | at most 0.1 LSB | 0.020 LSB | fast_hot |
+
+The three missed rows come from gate tunnelling current of the comparator's input pair into the held top plates
+at fast_hot. Three attempts at a comparator that avoids it are recorded in
+`doc/failures/comparator-gate-current-attempts.md`, and none was kept, so the rows stand in `signoff/pending`.
+
+The four DC inputs of the convert bench at typical (-630, -250, +110 and +660 mV) gave codes 88, 343, 586 and 955.
+The analog power at typical is 0.117 uW from the supply and 0.021 uW from the references, over three whole
+conversions after cal_done, and the supply draws 17 nA while rst_n is low. `signoff run signoff/adc.toml` took
+2712 s and `signoff run signoff/cdac.toml` took 1091 s, so the whole CI run took 64 minutes (3824 s), against an aim
+of 30. Part of the adc run shared the machine with other simulations.
 
 Everything not yet met or built is listed, with its reason, in `signoff/pending`.
 
@@ -183,10 +204,10 @@ The benches, their rows and the last results are described in `doc/crossings.md`
 Each planted fault is a patch under `tests/faults/` that the sign-off applies to a copy of the project. The
 configuration passes only if the named row fails on that copy.
 
-| Fault | Slip | Row that must fail |
-|---|---|---|
-| drivers_unmirrored | the n-side driver of the 4 Cu group takes the p side's controls, so that group moves both top plates the same way | array_weights |
-| bottom_plate_beside_top | the bit 8 bottom-plate line also runs as a TopMetal2 strap over its MSB block, about 1.6 fF to the top plate, and the layout stays DRC clean and LVS matched | array_weights |
+| Fault | Slip | Row that must fail | array_weights on the faulty copy, CI run of b535cd3 |
+|---|---|---|---|
+| drivers_unmirrored | the n-side driver of the 4 Cu group takes the p side's controls, so that group moves both top plates the same way | array_weights | -63.9 to -64.0 LSB |
+| bottom_plate_beside_top | the bit 8 bottom-plate line also runs as a TopMetal2 strap over its MSB block, about 1.6 fF to the top plate, and the layout stays DRC clean and LVS matched | array_weights | +1.38 to +1.88 LSB |
 
 ### Simulation cost
 
