@@ -58,10 +58,13 @@ rtl-test:
 	$(VVP) -N $(RTL_DIR)/sar_controller_tb.vvp
 
 # synthesis check, no latches allowed
+# The kit's clock gate cell comes in as a black box from its Liberty, so it is the only latch that passes.
+STDCELL_LIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+
 rtl-synth:
 	@mkdir -p $(RTL_DIR)
-	$(YOSYS) -q -l $(RTL_DIR)/synth.log -p "read_slang $(RTL); synth -top sar_controller; \
-	    select -assert-none t:\$$*latch* t:\$$_DLATCH*; stat"
+	$(YOSYS) -q -l $(RTL_DIR)/synth.log -p "read_liberty -lib $(STDCELL_LIB); read_slang $(RTL); \
+	    synth -top sar_controller; select -assert-none t:\$$*latch* t:\$$_DLATCH*; stat"
 	@echo "rtl-synth: no latches"
 
 # split capacitor array layout, and its picture for the documents
@@ -73,6 +76,17 @@ $(CDAC_GDS): layout/cdac.py
 .PHONY: cdac-picture
 cdac-picture: $(CDAC_GDS)
 	$(PYTHON_EXE) layout/plot_cdac.py $(CDAC_GDS) doc/cdac_layout.png
+
+# datasheet from a finished sign-off run, for example
+#   make datasheet RUN_FOLDER=build/signoff RUN_NAME="CI run of 1a2b3c4"
+# The curves need matplotlib, which CI does not install.
+RUN_FOLDER ?= build/signoff
+RUN_NAME ?= sign-off run in $(RUN_FOLDER)
+
+.PHONY: datasheet
+datasheet:
+	python3 scripts/datasheet.py $(RUN_FOLDER) "$(RUN_NAME)"
+	python3 scripts/datasheet_plots.py $(RUN_FOLDER) --out doc
 
 # measurement scripts
 .PHONY: measure-test

@@ -79,7 +79,7 @@ let total = integ(density)
 let noise_mv = 1e3*sqrt(total[length(total)-1])
 print noise_mv
 
-* find the trip point by bisection
+* find the trip point by bisection, to 10 uV in 13 steps
 * Every comparison starts from a fresh operating point with the latch reset, so no decision
 * carries memory into the next one. Steps are capped at 0.1 ns, because near the trip point the
 * latch edges otherwise stop the run with "timestep too small" at ss with bcs passives. A run
@@ -88,7 +88,7 @@ save v(outp)
 set low = -40e-3
 set high = 40e-3
 set count = 0
-while $count < 17
+while $count < 13
   let mid = ($low + $high)/2
   set middle = "$&mid"
   alterparam vid = $middle

@@ -63,8 +63,10 @@ specification, and was changed as each finding below says. A second reading of t
    * - R8
      - About 100 registers at 30 fJ a clock, the clock tree and leakage come to 2.3 to 2.5 uW.
      - costs power_stretch margin
-     - Controller budget raised to 2.5 uW. The calibration registers are clock-gated after cal_done.
-     - power report of the routed controller (open, comes with the hardened controller)
+     - Controller budget raised to 2.5 uW. The calibration registers are clock-gated after cal_done, and the output
+       register between updates, through the kit's sg13g2_lgcp_1.
+     - power bench: routed controller 4.3 uW at typical (register internal 1.7, clock tree 1.5, combinational 0.9,
+       leakage 0.16 uW), so the total meets 8 uW and misses the 4 uW stretch goal
    * - R9
      - ngspice caps the step at TSTEP unless TMAX is given, which would take 155 to 310 core-minutes a CI run.
      - costs the 30-minute CI aim
@@ -214,14 +216,58 @@ changed the plan as stated.
      - A sampling gain from the array's totals counts the attenuation twice and moves the model's outer codes by
        16 to 18 LSB.
      - blocks model_agreement
-     - The model will take its sampling gain from the sampler bench, whose held difference over the input is
+     - The model takes its sampling gain from the sampler bench, whose held difference over the input is
        printed as sampler_hold.hold_gain (1.0022 to 1.0035), and only C_top from the array.
-     - model bench, open with the model
+     - model bench prints g_s and every weight; model_agreement at every corner
    * - E5
      - The time budget assumed 3 s a clock against 5.5 s measured, before the array's configuration, the flow and
        the faults.
      - costs the 30-minute CI aim
      - The cost of a clock fell only from 4.9 to 4.7 s (see D5), because every faster setting stopped a run. The
-       array bench was kept short, because its faults rerun it at every corner, and no project row moved to the
-       model yet, since the model is not built.
+       array bench was kept short, because its faults rerun it at every corner. Four of the six skewed-bridge
+       calibration cases moved to the logic bench on the model, which keeps the two where offset and bridge error
+       push the residue the same way. The comparator's offset search stops at 10 uV in 13 steps, and the circuit
+       fault that must move a model figure aims at the comparator bench.
      - CI prints the wall time of each configuration
+
+Findings of the model and logic benches
+---------------------------------------
+
+The logic bench runs the controller in the real-number model through calibrations with bridge errors of -3.5, 0,
++3.5 and +/-10 LSB at code 8 and comparator offsets of -40, 0 and +40 mV. Its first run found two faults of the
+controller, and the routed power report found a third in the first fix. Each was fixed in the controller and run
+again as stated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - L1
+     - With +3.5 LSB at code 8 the first pass moves 9 codes at the nominal 0.5 LSB a code and clamps at code 0,
+       and the second moves 4 codes where the real step near code 0 is 0.72 to 0.79 LSB. The calibration ends at
+       code 4 with +1.02 LSB, at every offset.
+     - blocks bridge_error for a skewed bridge
+     - The update moves to the code whose nominal bridge error is nearest the present one less the measured error,
+       from a table of the drawn array's law at typical. The three cases end at code 3 (+0.33 LSB).
+     - logic bench; bridge_error_skewed_large and bridge_error_skewed_small on transistors at typical
+   * - L2
+     - With +10 LSB and -40 mV both polarities run off the end of the residue range at the same value, because the
+       light LSB side shrinks the fine moves to 6/16, so the update is zero and the code stays at 8.
+     - costs bridge_error range
+     - Polarity B repeats A's first two moves only while A's read stayed in range. Single-sided moves of 32 and
+       16 LSB were tried first and taken back, because they drop the redundant 8 LSB step
+       (doc/failures/logic-calibration-misses.md).
+     - logic bench
+   * - L3
+     - The table search of L1 followed every conversion decision through the residue adder, which doubled the
+       controller and raised its routed power to 11.3 uW.
+     - blocks power
+     - The residue holds still outside the calibration, and the search counts table midpoints below the target with
+       fifteen comparisons against constants.
+     - power bench; the routed netlist's codes must match the RTL's
+

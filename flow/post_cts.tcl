@@ -1,0 +1,10 @@
+# Timing repair after the clock tree
+# Source the constraints again so that the port budgets see the built tree.
+set ::clock_tree_built 1
+source $::env(CONTROLLER_SDC)
+set_propagated_clock [all_clocks]
+estimate_parasitics -placement
+
+repair_timing_helper
+detailed_placement
+check_placement -verbose

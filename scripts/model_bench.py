@@ -1,0 +1,281 @@
+"""Model bench: block runs on transistors, the model's parameters, and the model's figures."""
+
+import os
+import re
+import resource
+import signal
+import subprocess
+import time
+from pathlib import Path
+
+import array_figures
+import measure
+import model_figures
+
+ROOT = Path(__file__).resolve().parent.parent
+DECKS = {
+    "convert": "benches/convert.sp",
+    "array": "benches/array.sp",
+    "comparator": "benches/comparator.sp",
+    "sampler_hold": "benches/blocks/sampler_hold.sp",
+}
+WORKERS = 3
+CONVERT_NAMES = ["rst_n", "cal_done", "valid", *(f"data{bit}" for bit in range(9, -1, -1)), "vinp_s", "vinn_s"]
+TRIM_NAMES = ["trim3", "trim2", "trim1", "trim0"]
+DC_INPUTS = 4
+SINE_SAMPLES = 4096
+SINE_CYCLES = 401
+SINE_LEVEL_DB = -0.5
+RAMP_PER_CODE = 64
+RAMP_OVERDRIVE = 0.02
+
+
+def say(text):
+    print(f"model bench: {text}", flush=True)
+
+
+# decks
+
+def deck_lines(path, netlist_cells):
+    """A deck's lines with the project's includes read in, less the files of cells that the netlist holds."""
+    text = re.sub(r"\$ROOT\b|\$\{ROOT\}", str(ROOT), path.read_text())
+    for line in text.splitlines():
+        include = re.match(r"""(?i)\s*\.include\s+["']?([^"'\s]+)""", line)
+        if include:
+            target = (path.parent / include[1]).resolve()
+            if not target.exists():
+                raise measure.MeasureError(f"{path}: included file {include[1]} is missing")
+            defined = re.findall(r"(?im)^\s*\.subckt\s+(\S+)", target.read_text())
+            if not any(name.lower() in netlist_cells for name in defined):
+                yield from deck_lines(target, netlist_cells)
+            continue
+        if re.fullmatch(r"(?i)\s*\.end\s*", line):
+            continue
+        yield line
+
+
+def build_deck(name, folder, header, netlist):
+    """The deck as the sign-off would run it, after the corner's header and the netlist."""
+    netlist_cells = {cell.lower() for cell in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", netlist.read_text())}
+    lines = list(deck_lines(ROOT / DECKS[name], netlist_cells))[1:]
+    if name == "convert":
+        # record the trim code too, to set the transistors' calibration beside the model's
+        end = max(index for index, line in enumerate(lines) if line.strip().lower() == ".endc")
+        lines.insert(end, f"wrdata convert_trim.txt {' '.join(f'v({node})' for node in TRIM_NAMES)}")
+        lines.insert(0, f".save {' '.join(f'v({node})' for node in TRIM_NAMES)}")
+    text = [f"* model bench: {name}", f'.include "{header}"', f'.include "{netlist}"', *lines, ".end"]
+    (folder / "run.sp").write_text("\n".join(text) + "\n")
+
+
+# transistor runs
+
+class Runs:
+    """ngspice runs, at most WORKERS at a time, each on one thread in its own folder."""
+
+    def __init__(self, names, top, header, netlist):
+        self.waiting = list(names)
+        self.running = {}
+        self.finished = {}
+        self.top, self.header, self.netlist = top, header, netlist
+
+    def fill(self):
+        while self.waiting and len(self.running) < WORKERS:
+            name = self.waiting.pop(0)
+            folder = self.top / name
+            folder.mkdir(parents=True, exist_ok=True)
+            build_deck(name, folder, self.header, self.netlist)
+            log = open(folder / "run.log", "w")
+            process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
+                                       stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+            log.close()
+            self.running[process.pid] = (name, time.time())
+            say(f"started the {name} deck in {folder.name}/")
+
+    def wait_for(self, wanted):
+        """Wait until every wanted run has finished; a failed run ends the bench."""
+        self.fill()
+        while not all(name in self.finished for name in wanted):
+            pid, status, usage = os.wait4(-1, 0)
+            if pid not in self.running:
+                continue
+            name, start = self.running.pop(pid)
+            code = os.waitstatus_to_exitcode(status)
+            log = (self.top / name / "run.log").read_text(errors="replace")
+            errors = model_figures.simulation_errors(log)
+            if code != 0 or errors:
+                raise measure.MeasureError(f"the {name} deck failed (exit {code}): "
+                                           f"{errors[0] if errors else 'see its run.log'}")
+            self.finished[name] = {"wall": time.time() - start, "cpu": usage.ru_utime + usage.ru_stime, "log": log}
+            say(f"{name} deck finished in {self.finished[name]['wall']:.0f} s")
+            self.fill()
+
+    def stop(self):
+        for pid in self.running:
+            try:
+                os.kill(pid, signal.SIGTERM)
+            except ProcessLookupError:
+                pass
+
+
+def transistor_conversions(folder):
+    """Inputs, codes and trim code of the convert deck's four conversions after calibration."""
+    record = measure.read_wrdata(folder / "convert.txt", CONVERT_NAMES)
+    trims = measure.read_wrdata(folder / "convert_trim.txt", TRIM_NAMES)
+    found = measure.conversions(record, CONVERT_NAMES[3:13])
+    if len(found) != DC_INPUTS:
+        raise measure.MeasureError(f"{len(found)} transistor conversions where {DC_INPUTS} were expected")
+    inputs, codes = [], []
+    for valid_time, code in found:
+        sampled = valid_time - 10 * measure.CLOCK_PERIOD
+        inputs.append(measure.value_at(record["time"], record["vinp_s"], sampled)
+                      - measure.value_at(record["time"], record["vinn_s"], sampled))
+        codes.append(code)
+    trim = measure.code_at(trims, TRIM_NAMES, found[0][0], 0.6)
+    return inputs, codes, trim
+
+
+# model runs
+
+def compile_model(folder):
+    """The model with the controller, every file of rtl/ included."""
+    sources = ["benches/model_tb.sv", "model/sar_adc_model.sv",
+               *sorted(str(path.relative_to(ROOT)) for path in ROOT.glob("rtl/*.sv"))]
+    with open(folder / "compile.log", "w") as log:
+        compiled = subprocess.run(["iverilog", "-g2012", "-o", str(folder / "model.vvp"), *sources], cwd=ROOT,
+                                  stdout=log, stderr=subprocess.STDOUT)
+    if compiled.returncode != 0 or not (folder / "model.vvp").exists():
+        raise measure.MeasureError(f"iverilog failed, see {folder / 'compile.log'}")
+    return folder / "model.vvp"
+
+
+def run_model(program, folder, parameters, inputs):
+    """Convert the inputs once each after the model's own calibration: the trim code and the codes."""
+    folder.mkdir(parents=True, exist_ok=True)
+    model_figures.write_parameters(folder / "model_parameters.txt", parameters)
+    (folder / "inputs.txt").write_text("".join(f"{value:.9g}\n" for value in inputs))
+    with open(folder / "model.log", "w") as log:
+        ran = subprocess.run(["vvp", "-N", str(program), "+inputs=inputs.txt", "+codes=codes.txt"], cwd=folder,
+                             stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    text = (folder / "model.log").read_text(errors="replace")
+    if ran.returncode != 0 or re.search(r"(?im)\b(error|fatal)\b", text):
+        raise measure.MeasureError(f"the model run failed (exit {ran.returncode}), see {folder / 'model.log'}")
+    return model_figures.read_model_codes(folder / "codes.txt", len(inputs))
+
+
+def main():
+    corner = os.environ["SIGNOFF_CORNER"]
+    top = Path(os.environ["SIGNOFF_DIR"])
+    header = Path(os.environ["SIGNOFF_HEADER"])
+    netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    vrefp, vrefn, vcm = (float(os.environ[f"SIGNOFF_{name}"]) for name in ("VREFP", "VREFN", "VCM"))
+    temperature = float(os.environ["SIGNOFF_TEMP"])
+    seed = int(os.environ.get("SIGNOFF_SEED") or 1)
+    started = time.time()
+    say(f"{corner}, {os.environ.get('SIGNOFF_VDD')} V, {temperature:g} C, vrefp {vrefp:g} V, vrefn {vrefn:g} V, "
+        f"vcm {vcm:g} V, seed {seed}")
+
+    # start the transistor decks, the converter first, and wait for the block decks
+    runs = Runs(["convert", "array", "comparator", "sampler_hold"], top, header, netlist)
+    try:
+        runs.wait_for(["array", "comparator", "sampler_hold"])
+
+        # read the model's parameters from the block decks
+        record = measure.read_wrdata(top / "array" / "array.txt", array_figures.NAMES)
+        parameters = model_figures.array_parameters(record, vrefp, vrefn, vcm)
+        parameters["gain"] = model_figures.read_printed(runs.finished["sampler_hold"]["log"], "hold_gain")
+        comparator = runs.finished["comparator"]["log"]
+        # The bench prints the trip point, where the model takes an offset added to the input.
+        parameters["offset_mv"] = -model_figures.read_printed(comparator, "offset_mv")
+        parameters["noise_mv"] = model_figures.read_printed(comparator, "noise_mv")
+        parameters["top_capacitance_f"] = model_figures.top_capacitance(netlist.read_text(), header.read_text())
+        parameters.update(temperature_c=temperature, vrefp=vrefp, vrefn=vrefn, vcm=vcm, seed=seed)
+        model_folder = top / "model"
+        model_folder.mkdir(exist_ok=True)
+        span = model_figures.span_volts(parameters)
+
+        # set up a sine and a ramp over the span
+        amplitude = 10 ** (SINE_LEVEL_DB / 20) * span / 2
+        ramp_count = int(round((1 + 2 * RAMP_OVERDRIVE) * model_figures.FULL_SCALE * RAMP_PER_CODE))
+        sine = model_figures.sine_inputs(amplitude, SINE_SAMPLES, SINE_CYCLES)
+        ramp = model_figures.ramp_inputs(-(0.5 + RAMP_OVERDRIVE) * span, (0.5 + RAMP_OVERDRIVE) * span, ramp_count)
+        # take the input levels from the converter deck, whose record comes last
+        deck_levels = [float(value) for value in re.findall(r"(?m)^\.param vd\d = (\S+)",
+                                                            (ROOT / DECKS["convert"]).read_text())]
+        if len(deck_levels) != DC_INPUTS:
+            raise measure.MeasureError(f"{DECKS['convert']} sets {len(deck_levels)} inputs, not {DC_INPUTS}")
+        # compile the model while the converter deck runs on
+        model_start = time.time()
+        program = compile_model(model_folder)
+
+        # The transistor transient has no noise sources, so the model meets it without its own: no comparator
+        # noise, and kT/C at 0 K.
+        say(f"running the model without noise on the {DC_INPUTS} inputs of the converter deck")
+        quiet = {**parameters, "noise_mv": 0.0, "temperature_c": -273.15}
+        quiet_trim, quiet_dc = run_model(program, model_folder / "quiet", quiet, deck_levels)
+
+        say(f"running the model with noise on {DC_INPUTS} + {len(sine)} + {len(ramp)} inputs")
+        model_trim, codes = run_model(program, model_folder / "noisy", parameters, deck_levels + sine + ramp)
+        model_seconds = time.time() - model_start
+        model_dc = codes[:DC_INPUTS]
+        model_sine = codes[DC_INPUTS:DC_INPUTS + len(sine)]
+        model_ramp = codes[DC_INPUTS + len(sine):]
+
+        # wait for the converter deck
+        runs.wait_for(["convert"])
+        dc_inputs, transistor_codes, transistor_trim = transistor_conversions(top / "convert")
+        for deck_level, sampled in zip(deck_levels, dc_inputs):
+            if abs(deck_level - sampled) > 1e-6:
+                raise measure.MeasureError(f"the converter sampled {sampled:.6f} V where its deck sets {deck_level} V")
+    finally:
+        runs.stop()
+
+    # print the transistor results
+    cpu = sum(run["cpu"] for run in runs.finished.values())
+    print(f"transistor runs (ngspice, one thread each, {WORKERS} at a time):")
+    for name, run in runs.finished.items():
+        print(f"  {name}: {run['wall']:.0f} s, {run['cpu']:.0f} s of CPU")
+    print(f"transistor codes at {', '.join(f'{value * 1e3:+.1f}' for value in dc_inputs)} mV: "
+          f"{' '.join(map(str, transistor_codes))}, transistor trim code {transistor_trim}")
+
+    # print the parameters
+    print("parameters of the model, from the transistor block runs at this corner:")
+    print(f"  top-plate total of one side, MIM and wiring on topp of the extracted cdac in the netlist, the bridge "
+          f"whole: {parameters['top_capacitance_f']:.2f} fF (kT/C only)")
+    print(f"  comparator trip point {-parameters['offset_mv']:+.4f} mV, taken as an input offset of "
+          f"{parameters['offset_mv']:+.4f} mV")
+    print(f"  weights read at trim code {parameters['trim_reference']}, nearest zero bridge error")
+    print("  bridge error (LSB) at trim codes 0 to 15: "
+          + " ".join(f"{parameters[f'bridge_error_{code}']:+.3f}" for code in range(model_figures.CODES)))
+
+    # print the model's figures
+    dnl, inl = model_figures.ramp_linearity(model_ramp)
+    print("figures below come from the real-number model (Icarus, the parameters above, "
+          f"its own calibration, {model_seconds:.0f} s in all)")
+    print(f"model_gain = {parameters['gain']:.6f}")
+    for group in range(model_figures.GROUPS - 1, -1, -1):
+        print(f"model_weight_p_{group} = {parameters[f'weight_p_{group}']:.6f}")
+        print(f"model_weight_n_{group} = {parameters[f'weight_n_{group}']:.6f}")
+    print(f"model_offset_mv = {parameters['offset_mv']:.4f}")
+    print(f"model_noise_mv = {parameters['noise_mv']:.4f}")
+    print(f"span_v = {span:.5f}")
+    print(f"model codes at the same inputs without noise: {' '.join(map(str, quiet_dc))}, "
+          f"model trim code {quiet_trim}")
+    print(f"agreement_lsb = {model_figures.agreement(quiet_dc, transistor_codes)}")
+    print(f"model codes at the same inputs with noise: {' '.join(map(str, model_dc))}, model trim code {model_trim}")
+    print(f"model sine: {SINE_SAMPLES} conversions, {SINE_CYCLES} cycles, {amplitude * 1e3:.1f} mV peak "
+          f"({SINE_LEVEL_DB} dB of the span), codes {min(model_sine)} to {max(model_sine)}")
+    print(f"sndr_db = {model_figures.sndr_db(model_sine, SINE_CYCLES):.2f}")
+    print(f"model ramp: {len(model_ramp)} conversions, {RAMP_PER_CODE} a code, histogram DNL and end-point INL, "
+          "codes 0 and 1023 left out")
+    print(f"dnl_lsb = {model_figures.worst_magnitude(dnl):.3f}")
+    print(f"inl_lsb = {model_figures.worst_magnitude(inl):.3f}")
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    total_cpu = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+    print(f"model bench: {time.time() - started:.0f} s wall, {total_cpu:.0f} s of CPU in all, "
+          f"{cpu:.0f} s of it in ngspice")
+    return 0
+
+
+if __name__ == "__main__":
+    measure.report(main, "model bench")

@@ -1,0 +1,3 @@
+Title of a deck with a missing include
+.include no_such_file.spice
+.end

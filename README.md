@@ -5,7 +5,8 @@ microphone channel of a wearable auscultation patch. It runs from one 1.2 V supp
 576 kHz clock and spends 12 clocks on each conversion. Its split capacitor array is joined by a bridge capacitor
 that the converter calibrates itself at power-up: the controller weighs the LSB side against one MSB unit in both
 polarities, which cancels the comparator offset, and sets a 4-bit trim array on the LSB-side node from the
-difference.
+difference. The datasheet, with the electrical table of the last CI run and the main curves, is
+`doc/datasheet.md`.
 
 ```
  vinp --[sampler]--+-- topp --[MSB 16 8 4 2 1]--[Cb]--lsbp--[LSB 8 4 2 1 d]--[trim 8 4 2 1]
@@ -77,8 +78,9 @@ Everything not yet met or built is listed, with its reason, in `signoff/pending`
 ## Running it
 
 You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE and its `vlnggen` script, Verilator,
-Icarus Verilog, Yosys, Magic, Netgen, KLayout, Python 3 with pytest, a Python with the `klayout` module named by
-`$PYTHON_EXE`, and `signoff`, the sign-off tool that the project needs. Only a
+Icarus Verilog, Yosys, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, Magic, Netgen, KLayout,
+Python 3 with pytest and numpy, a Python with the `klayout` module named by `$PYTHON_EXE`, and `signoff`, the
+sign-off tool that the project needs. Only a
 `signoff run` whose last line reads `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has failures
 that are all on the list of open items in `signoff/pending`, so it is not signed off.
 
@@ -95,6 +97,9 @@ d_cosim smoke test, and `signoff run` on each configuration in `signoff/`:
 make check
 ```
 
+`make datasheet RUN_FOLDER=build/signoff RUN_NAME="..."` writes `doc/datasheet.md` from `doc/datasheet.in.md`
+and the values of a finished `signoff run`, and draws its curves, which needs matplotlib.
+
 ## Design
 
 | Block | File | Contents |
@@ -104,7 +109,8 @@ make check
 | cdac | cells/cdac.spice, layout/cdac.py | the drawn core: per side the split cap_cmim array (MSB 16 8 4 2 1 Cu, LSB 8 4 2 1 Cu and a dummy), the 3.95 um bridge, the 4-bit trim array with its switches and complements, and the three-level LSB-node reset |
 | comparator | cells/comparator.spice | StrongARM latch, output inverters and an SR-NOR latch held in a defined state during reset |
 | sar_adc | cells/sar_adc.spice | analog top with the kit buffers that stand for the controller's output drivers |
-| sar_controller | rtl/sar_controller.sv | calibration and SAR sequence |
+| sar_controller | rtl/sar_controller.sv, flow/ | calibration and SAR sequence, with the calibration registers and the output register clock-gated through the kit's sg13g2_lgcp_1; hardened by the stock ORFS flow for ihp-sg13g2 |
+| model | model/sar_adc_model.sv | real-number model of the sampler, array and comparator around the unchanged controller |
 
 The controller runs inside ngspice through d_cosim with Verilator. ngspice's `vlnggen` shim sets each output bit
 with a 32-bit shift, so the wrapper `sim/sar_controller_cosim.sv` gives the 47 output bits as two vectors
@@ -154,8 +160,11 @@ Vcm through the sampler's inner gate and each LSB-side node held at the level of
 plates and returns every unit to Vcm, which leaves the bridge error plus the comparator offset on the top plates.
 Eight decisions digitise that residue with moves of 16 and 8 LSB on the MSB side (single-sided) and 8, 4, 2, 1 and
 0.5 LSB on the LSB side. Polarity B repeats polarity A's MSB-side moves, so the difference of the two residues is
-read by LSB-side units alone. After each pass the trim code moves by the difference over the nominal trim step,
-clamped to 0 and 15. A three-clock verify hold repeats pattern A with the final code so that the bridge error can
+read by LSB-side units alone, unless every LSB-side decision of A came out alike. A's read then ran off its range,
+and B searches on its own so that the difference keeps the sign of the error. After each pass the trim code moves
+to the code whose nominal bridge error is nearest the present one less the measured error. The nominal law is a
+table of the drawn array's bridge error at typical, because the trim step falls from about 1 LSB at code 0 to
+0.3 LSB at code 15. A three-clock verify hold repeats pattern A with the final code so that the bridge error can
 be read statically. The calibration takes 45 clocks from reset release.
 
 ### Conversion
@@ -181,7 +190,10 @@ record and print the figures. Their tests are in `tests/`.
 | calibration | calibration with the residues, codes and LSB-side node range printed, and the static read of the bridge error |
 | ripple | calibration, then six inputs a sixth of an LSB apart across the LSB above the 511/512 transition, converted once without and once with 30 mV of supply ripple at 1 MHz (six ripple phases), and the mean code shift between the two sets |
 | comparator | .noise estimate and offset search on the comparator with its loads |
-| power | supply and reference power over three whole conversions after cal_done, and the supply current in reset |
+| power (command) | supply and reference power over three whole conversions after cal_done and the supply current in reset, beside the routed controller's power report from OpenROAD with the activity of a gate-level simulation with routed delays through the calibration and 20 conversions |
+| model (command) | the array, comparator, sampler_hold and convert decks on transistors at the corner, the model's parameter file from their figures, then the model in Icarus on the same four inputs (agreement without noise), a sine of 4096 samples at -0.5 dB of its span (SNDR) and a ramp of 64 conversions a code (histogram DNL, end-point INL) |
+| logic (command, no corners) | self-checking testbench of the controller in the model: 15 calibrations over bridge errors and offsets, the transfer against a reference computed from the weights, resets in calibration and conversion, saturation at +/-0.9 V, and 24 seeded resets in Icarus with every output checked for X and Z |
+| flow (command, no corners) | the controller through the stock ORFS flow with CORNERS = slow fast, then OpenSTA on the routed result with one corner loaded at a time and a 5% derate |
 | array (`signoff/cdac.toml`) | the extracted array with its drivers, the sampler and the comparator as loads: the bridge error read statically at each of the 16 trim codes, then every group's step at the code nearest zero error against its binary share of the 16 Cu group's step |
 
 Each block also has a short bench of its own under `benches/blocks/`, which loads it with its neighbours and runs
@@ -208,6 +220,8 @@ configuration passes only if the named row fails on that copy.
 |---|---|---|---|
 | drivers_unmirrored | the n-side driver of the 4 Cu group takes the p side's controls, so that group moves both top plates the same way | array_weights | -63.9 to -64.0 LSB |
 | bottom_plate_beside_top | the bit 8 bottom-plate line also runs as a TopMetal2 strap over its MSB block, about 1.6 fF to the top plate, and the layout stays DRC clean and LVS matched | array_weights | +1.38 to +1.88 LSB |
+| comparator_tail_width | the comparator's tail transistor is entered 5 um wide in place of 0.5 um, which shortens the integration and raises the noise that the model also takes | comparator_noise | |
+| logic_trim_update_sign | the trim update reads the residue difference with the wrong sign | logic_bench | |
 
 ### Simulation cost
 
