@@ -21,6 +21,12 @@ SOURCES = {
 }
 DEFAULT_SOURCE = "transistors with the extracted array"
 
+# benches with no corner of the converter, whose rows the sign-off places at typical
+PLACES = {
+    "logic": "logic simulation",
+    "flow": "flow's slow and fast, 5% derate",
+}
+
 PASS_LINE = re.compile(r"pass (\d): code (\d+), rA = ([-+0-9.]+) LSB .*rB = ([-+0-9.]+) LSB .*code after (\d+)")
 
 
@@ -140,7 +146,9 @@ def table_lines(rows, values):
                         else -abs(item[1]))
             corner = samples[0][0].split(" sample ")[0]
             places.append((f"{corner}, worst of {len(samples)} samples", worst[1], worst[2]))
+        bench = row["figure"].split(".")[0]
         for where, value, unit in places:
+            where = PLACES.get(bench, where)
             lines.append(f"| {row['name']} | {where} | {number(value)} | {unit} | {limit_text(row)} "
                          f"| {number(margin(row, value))} | {source} | {status(row, value)} |")
     return lines, missing

@@ -21,12 +21,13 @@ difference. The datasheet, with the electrical table of the last CI run and the 
 
 ## Results
 
-The figures below come from the CI run of commit b535cd3 on 2026-12-25 (`bash .ci/run` in a clean clone with an
+The figures below come from the CI run of commit 2c03833 on 2026-12-25 (`bash .ci/run` in a clean clone with an
 empty HOME, which ran `signoff run` on `signoff/adc.toml` and `signoff/cdac.toml`). In every bench of the
 converter the array is the netlist extracted from the drawn `cdac`, and the sampler, drivers and comparator are
 transistor schematics with estimated wire loads. The sign-off's table calls such a row "on the schematic", because
-those blocks are not drawn yet. The array's own row is judged on the extracted array alone with its loads. No figure
-comes from the model yet.
+those blocks are not drawn. The array's own row is judged on the extracted array alone with its loads. The model's
+rows come from the real-number model with parameters that the same bench took from transistor runs at each corner.
+`doc/datasheet.md` has every row at every corner with its margin.
 
 | Row | Limit | Result | Where | Source |
 |---|---|---|---|---|
@@ -37,21 +38,27 @@ comes from the model yet.
 | offset_error | reported | -0.06 to +0.03 LSB | every corner | extracted array |
 | calibration_time | at most 48 clocks | 45.25 clocks | every corner | extracted array |
 | bridge_error (10 mismatch samples) | within 1 LSB | +0.008 to +0.109 LSB | typical | extracted array |
-| bridge_error_skewed (bridge 15% small or large, offset -40, 0, +40 mV) | within 1 LSB | -0.24 to +0.31 LSB | typical | extracted array |
 | supply_ripple (mean code shift, inputs spread over one LSB) | at most 1 LSB | 0 LSB | every corner | extracted array |
-| supply_ripple_zero (zero-amplitude check of the bench) | 0 LSB | 0 LSB | typical | extracted array |
 | comparator_noise | at most 0.5 mV rms | 0.31 mV rms | fast_hot (typical 0.28, slow_cold 0.23) | schematic, .noise estimate |
 | comparator_offset (sigma of 10 samples) | reported | 5.9 mV | typical | schematic |
+| power | at most 8 uW | 4.45 uW | typical | extracted array and routed controller |
+| power_stretch | at most 4 uW (stretch) | missed: 4.45 uW | typical | extracted array and routed controller |
+| model_agreement (largest code difference on the four inputs) | at most 1 LSB | 0 LSB (fast_hot 1 LSB) | every corner | model and extracted array |
+| model_sndr (sine at -0.5 dB of the span) | at least 57 dB (stretch) | 57.6 to 58.6 dB | every corner | model |
+| model_dnl, model_inl | reported | 0.34 to 0.67 LSB, 0.63 to 0.91 LSB | every corner | model |
+| logic_bench (failed checks of the model's logic bench) | 0 | 0 of 316 | typical | model and RTL |
+| logic_reset (X or Z after 24 seeded resets in Icarus) | 0 | 0 | typical | model and RTL |
+| flow_violations | 0 | 0 | slow and fast | routed controller |
+| flow_setup_slack, flow_hold_slack (5% derate) | at least 0 ns | 18.39 ns, 0.098 ns | slow and fast | routed controller |
 | array_weights (worst group weight error at the best trim code) | within 1 LSB | 0.24 LSB | slow_cold (typical 0.17, fast_hot 0.19) | extracted array |
-| power | at most 8 uW | open: analog part 0.138 uW, controller not yet routed | typical | extracted array |
-| model_agreement, model_sndr, model_dnl, model_inl | | open: the model is not built | | |
-| logic_bench, logic_reset | | open: the model's logic bench is not built | | |
-| flow_violations, flow_setup_slack, flow_hold_slack | | open: the controller is not hardened | | |
 
 The rows of the project's own, from the block benches and the trim loop, came out as follows in the same run.
 
 | Row | Limit | Result | Where |
 |---|---|---|---|
+| bridge_error_skewed_large (bridge 15% large, +40 mV) | within 1 LSB | -0.239 LSB | typical |
+| bridge_error_skewed_small (bridge 15% small, -40 mV) | within 1 LSB | -0.192 LSB | typical |
+| supply_ripple_zero (zero-amplitude check of the bench) | 0 LSB | 0 LSB | typical |
 | sampler_gate_order | at least 0 ns | 0.58 ns | fast_hot (slow_cold 0.80) |
 | sampler_gain | reported | 1.0020 to 1.0035 | every corner |
 | sampler_droop | at most 0.25 LSB | missed: 0.35 LSB | fast_hot (typical 0.04, slow_cold 0.004) |
@@ -66,14 +73,20 @@ The rows of the project's own, from the block benches and the trim loop, came ou
 The three missed rows come from gate tunnelling current of the comparator's input pair into the held top plates
 at fast_hot. Three attempts at a comparator that avoids it are recorded in
 `doc/failures/comparator-gate-current-attempts.md`, and none was kept, so the rows stand in `signoff/pending`.
+The power stretch goal is missed by 0.45 uW. The routed controller takes 4.31 uW of it (register internal power
+1.69 uW, clock tree 1.54 uW, combinational 0.87 uW, register outputs 0.04 uW, leakage 0.16 uW) and the analog
+blocks with the reference charge 0.138 uW.
 
-The four DC inputs of the convert bench at typical (-630, -250, +110 and +660 mV) gave codes 88, 343, 586 and 955.
-The analog power at typical is 0.117 uW from the supply and 0.021 uW from the references, over three whole
-conversions after cal_done, and the supply draws 17 nA while rst_n is low. `signoff run signoff/adc.toml` took
-2712 s and `signoff run signoff/cdac.toml` took 1091 s, so the whole CI run took 64 minutes (3824 s), against an aim
-of 30. Part of the adc run shared the machine with other simulations.
+The four DC inputs of the convert bench at typical (-630, -250, +110 and +660 mV) gave codes 88, 343, 586 and 955,
+and the model gave the same codes at typical and slow_cold. At fast_hot the transistors gave 87 and 956 at the
+outer inputs where the model gave 86 and 957, one code each, which the model's row allows exactly. The model has
+no droop of the held top plates, which the transistors show at fast_hot (sampler_droop).
 
-Everything not yet met or built is listed, with its reason, in `signoff/pending`.
+`signoff run signoff/adc.toml` took 3067 s and `signoff run signoff/cdac.toml` took 1222 s, so the whole CI
+run took 72 minutes (4306 s), against an aim of 30. The model bench adds a converter run and a run of the array
+at each corner, and the controller's flow runs twice, once for its timing and once for the power report.
+
+Everything not yet met is listed, with its reason, in `signoff/pending`.
 
 ## Running it
 
@@ -216,12 +229,12 @@ The benches, their rows and the last results are described in `doc/crossings.md`
 Each planted fault is a patch under `tests/faults/` that the sign-off applies to a copy of the project. The
 configuration passes only if the named row fails on that copy.
 
-| Fault | Slip | Row that must fail | array_weights on the faulty copy, CI run of b535cd3 |
+| Fault | Slip | Row that must fail | The row on the faulty copy, CI run of 2c03833 |
 |---|---|---|---|
 | drivers_unmirrored | the n-side driver of the 4 Cu group takes the p side's controls, so that group moves both top plates the same way | array_weights | -63.9 to -64.0 LSB |
 | bottom_plate_beside_top | the bit 8 bottom-plate line also runs as a TopMetal2 strap over its MSB block, about 1.6 fF to the top plate, and the layout stays DRC clean and LVS matched | array_weights | +1.38 to +1.88 LSB |
-| comparator_tail_width | the comparator's tail transistor is entered 5 um wide in place of 0.5 um, which shortens the integration and raises the noise that the model also takes | comparator_noise | |
-| logic_trim_update_sign | the trim update reads the residue difference with the wrong sign | logic_bench | |
+| comparator_tail_width | the comparator's tail transistor is entered 5 um wide in place of 0.5 um, which shortens the integration and raises the noise that the model also takes | comparator_noise | 0.38 to 0.71 mV rms, missed at typical and fast_hot |
+| logic_trim_update_sign | the trim update reads the residue difference with the wrong sign | logic_bench | 12 failed checks |
 
 ### Simulation cost
 
