@@ -177,6 +177,6 @@ The model's figures come from its parameters of the same run at typical.
 
 **Reset.** Hold rst_n low for at least one clock after the supply and references are up. The release is synchronised, calibration takes 45 clocks, and the first valid comes 12 clocks after cal_done. A reset in the middle of a calibration or conversion restarts the calibration.
 
-**Input.** Keep the differential input inside the span of the model's table line. Codes saturate at 0 and 1023 beyond it and never wrap.
+**Input.** Keep the differential input inside the span, which the model bench reads from the array's weights: 1.52 V peak-to-peak differential (about +/-0.76 V) at every corner in the run named above. Codes saturate at 0 and 1023 beyond it and never wrap.
 
 **Trim code.** trim[3:0] reads the bridge trim that the calibration chose. On the drawn array it sits near code 8. A code of 0 or 15 means that the bridge error reached the end of the trim range, for example through a reference or clock fault during the calibration, and the LSB weights may then be off by more than 1 LSB. Reset the converter to calibrate again.
