@@ -24,6 +24,9 @@ export HOLD_SLACK_MARGIN = 0.1
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 
+# A clock at 576 kHz needs no strong tree, and the flow's default picks sg13g2_buf_8.
+export CTS_BUF_LIST = sg13g2_buf_2 sg13g2_buf_4
+
 # Repair after the tree with the constraints sourced again, because ORFS drops SDC_FILE by then.
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL           = $(PROJECT_ROOT)/flow/post_cts.tcl
