@@ -7,7 +7,7 @@ and gave no value. The same benches had finished in the CI run of 2c03833 on ano
 
 ## Cause
 The machine of the second run was slower: the 96-clock convert run took 865 s at typical there, where the
-README's cost table gives about 5 s a clock. The track run has about 205 clocks and the ripple run about 193, so
+README's cost table gives about 5 s a clock. The track run has 204 clocks and the ripple run 192, so
 at 9 s a clock they need about 31 and 29 minutes, with eight runs sharing the cores.
 
 ## Fix
