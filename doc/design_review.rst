@@ -65,8 +65,8 @@ specification, and was changed as each finding below says. A second reading of t
      - costs power_stretch margin
      - Controller budget raised to 2.5 uW. The calibration registers are clock-gated after cal_done, and the output
        register between updates, through the kit's sg13g2_lgcp_1.
-     - power bench: routed controller 4.3 uW at typical (register internal 1.7, clock tree 1.5, combinational 0.9,
-       leakage 0.16 uW), so the total meets 8 uW and misses the 4 uW stretch goal
+     - power bench: routed controller 3.6 uW at typical (register internal 1.7, clock tree 0.9, combinational 0.9,
+       leakage 0.15 uW), so the total of 3.73 uW meets 8 uW and the 4 uW stretch goal (CI run of 7cddf79)
    * - R9
      - ngspice caps the step at TSTEP unless TMAX is given, which would take 155 to 310 core-minutes a CI run.
      - costs the 30-minute CI aim

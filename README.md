@@ -21,7 +21,7 @@ difference. The datasheet, with the electrical table of the last CI run and the 
 
 ## Results
 
-The figures below come from the CI run of commit 2c03833 on 2026-12-25 (`bash .ci/run` in a clean clone with an
+The figures below come from the CI run of commit 7cddf79 on 2026-12-25 (`bash .ci/run` in a clean clone with an
 empty HOME, which ran `signoff run` on `signoff/adc.toml` and `signoff/cdac.toml`). In every bench of the
 converter the array is the netlist extracted from the drawn `cdac`, and the sampler, drivers and comparator are
 transistor schematics with estimated wire loads. The sign-off's table calls such a row "on the schematic", because
@@ -41,15 +41,15 @@ rows come from the real-number model with parameters that the same bench took fr
 | supply_ripple (mean code shift, inputs spread over one LSB) | at most 1 LSB | 0 LSB | every corner | extracted array |
 | comparator_noise | at most 0.5 mV rms | 0.31 mV rms | fast_hot (typical 0.28, slow_cold 0.23) | schematic, .noise estimate |
 | comparator_offset (sigma of 10 samples) | reported | 5.9 mV | typical | schematic |
-| power | at most 8 uW | 4.45 uW | typical | extracted array and routed controller |
-| power_stretch | at most 4 uW (stretch) | missed: 4.45 uW | typical | extracted array and routed controller |
+| power | at most 8 uW | 3.73 uW | typical | extracted array and routed controller |
+| power_stretch | at most 4 uW (stretch) | 3.73 uW | typical | extracted array and routed controller |
 | model_agreement (largest code difference on the four inputs) | at most 1 LSB | 0 LSB (fast_hot 1 LSB) | every corner | model and extracted array |
 | model_sndr (sine at -0.5 dB of the span) | at least 57 dB (stretch) | 57.6 to 58.6 dB | every corner | model |
 | model_dnl, model_inl | reported | 0.34 to 0.67 LSB, 0.63 to 0.91 LSB | every corner | model |
 | logic_bench (failed checks of the model's logic bench) | 0 | 0 of 316 | typical | model and RTL |
 | logic_reset (X or Z after 24 seeded resets in Icarus) | 0 | 0 | typical | model and RTL |
 | flow_violations | 0 | 0 | slow and fast | routed controller |
-| flow_setup_slack, flow_hold_slack (5% derate) | at least 0 ns | 18.39 ns, 0.098 ns | slow and fast | routed controller |
+| flow_setup_slack, flow_hold_slack (5% derate) | at least 0 ns | 18.32 ns, 0.102 ns | slow and fast | routed controller |
 | array_weights (worst group weight error at the best trim code) | within 1 LSB | 0.24 LSB | slow_cold (typical 0.17, fast_hot 0.19) | extracted array |
 
 The rows of the project's own, from the block benches and the trim loop, came out as follows in the same run.
@@ -73,17 +73,18 @@ The rows of the project's own, from the block benches and the trim loop, came ou
 The three missed rows come from gate tunnelling current of the comparator's input pair into the held top plates
 at fast_hot. Three attempts at a comparator that avoids it are recorded in
 `doc/failures/comparator-gate-current-attempts.md`, and none was kept, so the rows stand in `signoff/pending`.
-The power stretch goal is missed by 0.45 uW. The routed controller takes 4.31 uW of it (register internal power
-1.69 uW, clock tree 1.54 uW, combinational 0.87 uW, register outputs 0.04 uW, leakage 0.16 uW) and the analog
-blocks with the reference charge 0.138 uW.
+The power stretch goal is met with 0.27 uW to spare. The routed controller takes 3.60 uW of the 3.73 uW (register
+internal power 1.68 uW, clock tree 0.86 uW, combinational 0.86 uW, register outputs 0.04 uW, leakage 0.15 uW) and
+the analog blocks with the reference charge 0.138 uW. The clock tree is built from sg13g2_buf_2 and sg13g2_buf_4
+only.
 
 The four DC inputs of the convert bench at typical (-630, -250, +110 and +660 mV) gave codes 88, 343, 586 and 955,
-and the model gave the same codes at typical and slow_cold. At fast_hot the transistors gave 87 and 956 at the
-outer inputs where the model gave 86 and 957, one code each, which the model's row allows exactly. The model has
-no droop of the held top plates, which the transistors show at fast_hot (sampler_droop).
+and the model without its noise gave the same codes at typical and slow_cold. At fast_hot the transistors gave 87
+and 956 at the outer inputs where the model gave 86 and 957, one code each, which the model's row allows exactly.
+The model has no droop of the held top plates, which the transistors show at fast_hot (sampler_droop).
 
-`signoff run signoff/adc.toml` took 3067 s and `signoff run signoff/cdac.toml` took 1222 s, so the whole CI
-run took 72 minutes (4306 s), against an aim of 30. The model bench adds a converter run and a run of the array
+`signoff run signoff/adc.toml` took 2450 s and `signoff run signoff/cdac.toml` took 879 s, so the whole CI
+run took 56 minutes (3344 s), against an aim of 30. The model bench adds a converter run and a run of the array
 at each corner, and the controller's flow runs twice, once for its timing and once for the power report.
 
 Everything not yet met is listed, with its reason, in `signoff/pending`.
@@ -229,7 +230,7 @@ The benches, their rows and the last results are described in `doc/crossings.md`
 Each planted fault is a patch under `tests/faults/` that the sign-off applies to a copy of the project. The
 configuration passes only if the named row fails on that copy.
 
-| Fault | Slip | Row that must fail | The row on the faulty copy, CI run of 2c03833 |
+| Fault | Slip | Row that must fail | The row on the faulty copy, CI run of 7cddf79 |
 |---|---|---|---|
 | drivers_unmirrored | the n-side driver of the 4 Cu group takes the p side's controls, so that group moves both top plates the same way | array_weights | -63.9 to -64.0 LSB |
 | bottom_plate_beside_top | the bit 8 bottom-plate line also runs as a TopMetal2 strap over its MSB block, about 1.6 fF to the top plate, and the layout stays DRC clean and LVS matched | array_weights | +1.38 to +1.88 LSB |

@@ -68,7 +68,7 @@ Calibration starts when rst_n is released and needs no action from you. Each pas
 
 ## Electrical characteristics
 
-The table holds every row of the specification and of the project's own block checks, at every corner where it is judged, from the CI run of commit 2c03833 on 2026-12-25. Corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, passives wcs) and fast_hot (ff, 1.32 V, 70 C, passives bcs). References come from the bench through 1 kOhm, the clock through 100 Ohm, the input through 1 kOhm a side. Mismatch rows give the worst of their fixed-seed samples. The margin is the distance to the nearest limit, positive inside it. Source names what was simulated: the transistors with the extracted array, a block's schematic, the real-number model, or the routed controller. The noise figures of clocked circuits are estimates from .noise, because ngspice has no periodic noise analysis.
+The table holds every row of the specification and of the project's own block checks, at every corner where it is judged, from the CI run of commit 7cddf79 on 2026-12-25. Corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, passives wcs) and fast_hot (ff, 1.32 V, 70 C, passives bcs). References come from the bench through 1 kOhm, the clock through 100 Ohm, the input through 1 kOhm a side. Mismatch rows give the worst of their fixed-seed samples. The margin is the distance to the nearest limit, positive inside it. Source names what was simulated: the transistors with the extracted array, a block's schematic, the real-number model, or the routed controller. The noise figures of clocked circuits are estimates from .noise, because ngspice has no periodic noise analysis.
 
 | Row | Corner | Value | Unit | Limit | Margin | Source | Status |
 |---|---|---|---|---|---|---|---|
@@ -96,8 +96,8 @@ The table holds every row of the specification and of the project's own block ch
 | comparator_noise | slow_cold | 0.2327 | mV rms | at most 0.5 | 0.2673 | schematic | met |
 | comparator_noise | fast_hot | 0.3139 | mV rms | at most 0.5 | 0.1861 | schematic | met |
 | comparator_offset | typical, sigma of 10 samples | 5.928 | mV | reported |  | schematic | reported |
-| power | typical | 4.446 | uW | at most 8 | 3.554 | extracted array and routed controller | met |
-| power_stretch | typical | 4.446 | uW | at most 4 | -0.446 | extracted array and routed controller | missed (stretch) |
+| power | typical | 3.734 | uW | at most 8 | 4.266 | extracted array and routed controller | met |
+| power_stretch | typical | 3.734 | uW | at most 4 | 0.266 | extracted array and routed controller | met (stretch) |
 | model_agreement | typical | 0 | LSB | at most 1 | 1 | model | met |
 | model_agreement | slow_cold | 0 | LSB | at most 1 | 1 | model | met |
 | model_agreement | fast_hot | 1 | LSB | at most 1 | 0 | model | met |
@@ -113,8 +113,8 @@ The table holds every row of the specification and of the project's own block ch
 | logic_bench | logic simulation | 0 |  | at most 0 | 0 | model and RTL | met |
 | logic_reset | logic simulation | 0 |  | at most 0 | 0 | model and RTL | met |
 | flow_violations | flow's slow and fast, 5% derate | 0 |  | at most 0 | 0 | routed controller | met |
-| flow_setup_slack | flow's slow and fast, 5% derate | 18.39 | ns | at least 0 | 18.39 | routed controller | met |
-| flow_hold_slack | flow's slow and fast, 5% derate | 0.098 | ns | at least 0 | 0.098 | routed controller | met |
+| flow_setup_slack | flow's slow and fast, 5% derate | 18.32 | ns | at least 0 | 18.32 | routed controller | met |
+| flow_hold_slack | flow's slow and fast, 5% derate | 0.102 | ns | at least 0 | 0.102 | routed controller | met |
 | bridge_error_skewed_large | typical bridge_skew=0.15 offset_mv=40 | -0.239 | LSB | -1 to 1 | 0.761 | transistors with the extracted array | met |
 | bridge_error_skewed_small | typical bridge_skew=-0.15 offset_mv=-40 | -0.192 | LSB | -1 to 1 | 0.808 | transistors with the extracted array | met |
 | supply_ripple_zero | typical ripple_pp=0 | 0 | LSB | at most 0 | 0 | transistors with the extracted array | met |
