@@ -10,12 +10,14 @@ module model_tb;
     logic       clk = 1'b0;
     logic       rst_n = 1'b0;
     real        vin = 0.0;
+    real        vin_slope = 0.0;
     logic [9:0] data;
     logic       valid, cal_done;
     logic [3:0] trim;
 
     string inputs, codes;
     real   levels [0:MAX_INPUTS-1];
+    real   slopes [0:MAX_INPUTS-1];
     int    count;
 
     initial begin
@@ -28,6 +30,7 @@ module model_tb;
         .clk     (clk),
         .rst_n   (rst_n),
         .vin     (vin),
+        .vin_slope(vin_slope),
         .data    (data),
         .valid   (valid),
         .cal_done(cal_done),
@@ -36,19 +39,20 @@ module model_tb;
 
     always #(PERIOD / 2) clk = ~clk;
 
-    // read the input list, one differential level in volts a line
+    // read the input list, a line for each sampling instant: the differential level (V) and its slope (V/s)
     task automatic read_inputs();
         integer fd;
         string line;
-        real level;
+        real level, slope;
         fd = $fopen(inputs, "r");
         if (fd == 0) $fatal(1, "model_tb: no input file %s", inputs);
         count = 0;
         while ($fgets(line, fd)) begin
             if (line.len() < 2) continue;
-            if ($sscanf(line, "%f", level) != 1) $fatal(1, "model_tb: unreadable input line: %s", line);
+            if ($sscanf(line, "%f %f", level, slope) != 2) $fatal(1, "model_tb: unreadable input line: %s", line);
             if (count == MAX_INPUTS) $fatal(1, "model_tb: more than %0d inputs", MAX_INPUTS);
             levels[count] = level;
+            slopes[count] = slope;
             count++;
         end
         $fclose(fd);
@@ -81,6 +85,7 @@ module model_tb;
         $fwrite(out, "trim %0d\n", trim);
 
         vin = levels[0];
+        vin_slope = slopes[0];
         for (int index = 0; index < count; index++) begin
             fork
                 @(posedge valid);
@@ -94,7 +99,10 @@ module model_tb;
             // read the code half a clock later, then present the next input before its sampling edge
             @(negedge clk);
             $fwrite(out, "%0d\n", data);
-            if (index + 1 < count) vin = levels[index + 1];
+            if (index + 1 < count) begin
+                vin = levels[index + 1];
+                vin_slope = slopes[index + 1];
+            end
             if (index % 5000 == 4999) $display("model_tb: %0d of %0d conversions", index + 1, count);
         end
         $fclose(out);

@@ -6,6 +6,7 @@ module sar_adc_model #(
     input  logic       clk,
     input  logic       rst_n,
     input  real        vin,
+    input  real        vin_slope,
     output logic [9:0] data,
     output logic       valid,
     output logic       cal_done,
@@ -22,6 +23,11 @@ module sar_adc_model #(
     real top_capacitance;             // one side's top-plate total (F)
     real temperature;                 // degrees C
     real offset;                      // comparator input-referred offset (V), added to the input
+    real track_delay;                 // tracking delay at zero input (s)
+    real track_curve;                 // its growth with the input squared (s/V^2)
+    real droop_linear;                // change of the held difference each idle clock, over that difference
+    real droop_cubic;                 // its growth with the difference squared (1/V^2)
+    real decision_loss;               // change of the held difference in each decision, over that difference
     real noise;                       // comparator input-referred noise (V rms)
     real vrefp, vrefn, vcm;
     integer seed;
@@ -55,7 +61,7 @@ module sar_adc_model #(
     );
 
     // read one parameter file; every key is required exactly once
-    localparam int SCALARS = 10;
+    localparam int SCALARS = 15;
     localparam int KEYS = SCALARS + 2 * GROUPS + CODES;
 
     task automatic load_parameters(input string path);
@@ -80,6 +86,11 @@ module sar_adc_model #(
             else if (key == "vcm") begin slot = 7; vcm = value; end
             else if (key == "seed") begin slot = 8; seed = $rtoi(value); end
             else if (key == "trim_reference") begin slot = 9; trim_reference = $rtoi(value); end
+            else if (key == "track_delay_ns") begin slot = 10; track_delay = value * 1e-9; end
+            else if (key == "track_curve_ns_per_v2") begin slot = 11; track_curve = value * 1e-9; end
+            else if (key == "droop_linear") begin slot = 12; droop_linear = value; end
+            else if (key == "droop_cubic_per_v2") begin slot = 13; droop_cubic = value; end
+            else if (key == "decision_loss") begin slot = 14; decision_loss = value; end
             else if ($sscanf(key, "weight_p_%d", index) == 1 && index >= 0 && index < GROUPS) begin
                 slot = SCALARS + index;
                 weight_p[index] = value;
@@ -140,31 +151,46 @@ module sar_adc_model #(
         return side_total * (p_side ? weight_p[group] : weight_n[group]) / reference_total;
     endfunction
 
-    // sampling: the top plates take the input, or vcm, with kT/C noise of both sides
+    // sampling: the top plates take the input one tracking delay late, or vcm, with kT/C noise of both sides
+    // v_top = g_s (vin - tau(vin) dvin/dt) + n_s, tau(vin) = tau0 + tau2 vin^2
     real held_difference;
     real bottom_p_held [0:GROUPS-1];
     real bottom_n_held [0:GROUPS-1];
-    real vin_at_edge;
+    real vin_at_edge, slope_at_edge;
+    real droop = 0.0;
     logic input_on;
+
+    function automatic real tracking_delay(input real volts);
+        return track_delay + track_curve * volts * volts;
+    endfunction
 
     always @(posedge clk) begin
         vin_at_edge = vin;
+        slope_at_edge = vin_slope;
         if (s_inner) input_on = s_outer;
     end
 
     always @(negedge s_inner) begin
-        held_difference = (input_on ? gain * vin_at_edge : 0.0)
+        held_difference = (input_on ? gain * (vin_at_edge - tracking_delay(vin_at_edge) * slope_at_edge) : 0.0)
                           + normal() * $sqrt(2.0 * BOLTZMANN * (temperature + 273.15) / top_capacitance);
+        droop = 0.0;
         for (int group = 0; group < GROUPS; group++) begin
             bottom_p_held[group] = level(hi[group], lo[group]);
             bottom_n_held[group] = level(lo[group] && !held(group), hi[group] && !held(group));
         end
     end
 
+    // holding: the plates lose charge in proportion to the held difference, each idle clock and each decision
+    function automatic real idle_loss(input real volts);
+        return (droop_linear + droop_cubic * volts * volts) * volts;
+    endfunction
+
+    always @(negedge clk) if (!s_inner) droop += idle_loss(top_difference());
+
     // array: every bottom-plate move since the release reaches the top plates by its weight
     function automatic real top_difference();
         real difference;
-        difference = held_difference;
+        difference = held_difference + droop;
         for (int group = 0; group < GROUPS; group++) begin
             difference += weight(group, 1'b1) * (level(hi[group], lo[group]) - bottom_p_held[group]);
             difference -= weight(group, 1'b0)
@@ -179,6 +205,7 @@ module sar_adc_model #(
     always @(posedge clk_cmp) begin
         decision_input = top_difference() + offset + noise * normal();
         cmp <= (decision_input > 0.0);
+        droop += decision_loss * top_difference();
     end
 
     always @(negedge rst_n) cmp <= 1'b0;

@@ -10,6 +10,7 @@ TRIM = ["t3", "t2", "t1", "t0"]
 NAMES = ["topp", "topn", "lsbp", "lsbn", *TRIM, "s_inner", "lo5", *(MOVES[group] for group in GROUPS)]
 CODES = 16
 BEFORE_EDGE = 10e-9
+SCALE_GROUP = 5
 
 
 def falling_edges(times, values, threshold):
@@ -20,8 +21,12 @@ def edges_between(edges, start, end):
     return [edge for edge in edges if start <= edge < end]
 
 
-def segment_reads(record):
-    """For each release of the top plates: the trim code, the return step and each group's step, in volts."""
+def segment_reads(record, full_codes=None):
+    """For each release of the top plates: the trim code, the return step and each group's step, in volts.
+
+    Every segment moves every group, unless full_codes names the trim codes that do: the other segments then move
+    only the 1 Cu group, whose step scales the bridge error.
+    """
     times = record["time"]
     threshold = max(record["s_inner"]) / 2
     if threshold <= 0.1:
@@ -38,16 +43,22 @@ def segment_reads(record):
     for index, release in enumerate(releases):
         end = releases[index + 1] if index + 1 < len(releases) else times[-1]
         code = measure.code_at(record, TRIM, release, threshold)
+        groups = GROUPS if full_codes is None or code in full_codes else [SCALE_GROUP]
         returned = edges_between(returns, release, end)
-        first_move = edges_between(rises[GROUPS[0]], release, end)
+        first_move = edges_between(rises[groups[0]], release, end)
         if len(returned) != 1 or len(first_move) != 1:
             raise measure.MeasureError(f"segment at {release * 1e6:.3f} us has {len(returned)} return edges "
-                                       f"and {len(first_move)} moves of group {GROUPS[0]}, where one of each was expected")
+                                       f"and {len(first_move)} moves of group {groups[0]}, where one of each was expected")
         return_step = difference(first_move[0] - BEFORE_EDGE) - difference(returned[0] - BEFORE_EDGE)
         steps = {}
         for group in GROUPS:
             up = edges_between(rises[group], returned[0], end)
             down = edges_between(falls[group], returned[0], end)
+            if group not in groups:
+                if up or down:
+                    raise measure.MeasureError(f"group {group} moves in the segment of trim code {code}, "
+                                               "which should move only the scale group")
+                continue
             if len(up) != 1 or len(down) != 1 or down[0] <= up[0]:
                 raise measure.MeasureError(f"group {group} has no single move in the segment at {release * 1e6:.3f} us")
             steps[group] = difference(down[0] - BEFORE_EDGE) - difference(up[0] - BEFORE_EDGE)
@@ -61,7 +72,8 @@ def bridge_errors(reads):
     for read in reads:
         if read["code"] in errors:
             raise measure.MeasureError(f"trim code {read['code']} appears twice")
-        errors[read["code"]] = measure.bridge_error(read["return_step"], read["steps"][5], WEIGHTS[5])
+        errors[read["code"]] = measure.bridge_error(read["return_step"], read["steps"][SCALE_GROUP],
+                                                    WEIGHTS[SCALE_GROUP])
     return errors
 
 

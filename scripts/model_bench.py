@@ -1,5 +1,6 @@
 """Model bench: block runs on transistors, the model's parameters, and the model's figures."""
 
+import math
 import os
 import re
 import resource
@@ -11,6 +12,7 @@ from pathlib import Path
 import array_figures
 import measure
 import model_figures
+import sampler_track_figures
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = {
@@ -18,13 +20,18 @@ DECKS = {
     "array": "benches/array.sp",
     "comparator": "benches/comparator.sp",
     "sampler_hold": "benches/blocks/sampler_hold.sp",
+    "sampler_droop": "benches/blocks/sampler_droop.sp",
+    "sampler_track": "benches/blocks/sampler_track.sp",
 }
+BLOCK_DECKS = ["array", "comparator", "sampler_hold", "sampler_droop", "sampler_track"]
 WORKERS = 3
 CONVERT_NAMES = ["rst_n", "cal_done", "valid", *(f"data{bit}" for bit in range(9, -1, -1)), "vinp_s", "vinn_s"]
 TRIM_NAMES = ["trim3", "trim2", "trim1", "trim0"]
 DC_INPUTS = 4
 SINE_SAMPLES = 4096
 SINE_CYCLES = 401
+FAST_SINE_CYCLES = 1709
+WEIGHT_CODE = 8
 SINE_LEVEL_DB = -0.5
 RAMP_PER_CODE = 64
 RAMP_OVERDRIVE = 0.02
@@ -63,8 +70,31 @@ def build_deck(name, folder, header, netlist):
         end = max(index for index, line in enumerate(lines) if line.strip().lower() == ".endc")
         lines.insert(end, f"wrdata convert_trim.txt {' '.join(f'v({node})' for node in TRIM_NAMES)}")
         lines.insert(0, f".save {' '.join(f'v({node})' for node in TRIM_NAMES)}")
+    if name == "array":
+        lines = weights_at_one_code(lines)
     text = [f"* model bench: {name}", f'.include "{header}"', f'.include "{netlist}"', *lines, ".end"]
     (folder / "run.sp").write_text("\n".join(text) + "\n")
+
+
+def weights_at_one_code(lines):
+    """The array deck with every group but the 1 Cu one moving only in the segment of WEIGHT_CODE.
+
+    The model needs every group's weight at one trim code and the bridge error at all 16, and each move costs
+    its edges, so the other segments move only the 1 Cu group that scales their bridge error.
+    """
+    pattern = re.compile(r"(?i)^(v_hi(\d)\s+c_hi\d\s+0\s+pulse\(0 \{vdd\} \{)(tgroup \+ \d \* tslot)(\} "
+                         r"\{tedge\} \{tedge\} \{twidth\} \{)(tseg)(\}\))\s*$")
+    changed, result = 0, []
+    for line in lines:
+        match = pattern.match(line)
+        if match and match[2] != str(array_figures.SCALE_GROUP):
+            line = f"{match[1]}{WEIGHT_CODE} * tseg + {match[3]}{match[4]}16 * tseg{match[6]}"
+            changed += 1
+        result.append(line)
+    if changed != len(array_figures.GROUPS) - 1:
+        raise measure.MeasureError(f"{changed} group moves of the array deck were found where "
+                                   f"{len(array_figures.GROUPS) - 1} were expected")
+    return result
 
 
 # transistor runs
@@ -152,7 +182,7 @@ def run_model(program, folder, parameters, inputs):
     """Convert the inputs once each after the model's own calibration: the trim code and the codes."""
     folder.mkdir(parents=True, exist_ok=True)
     model_figures.write_parameters(folder / "model_parameters.txt", parameters)
-    (folder / "inputs.txt").write_text("".join(f"{value:.9g}\n" for value in inputs))
+    model_figures.write_inputs(folder / "inputs.txt", inputs)
     with open(folder / "model.log", "w") as log:
         ran = subprocess.run(["vvp", "-N", str(program), "+inputs=inputs.txt", "+codes=codes.txt"], cwd=folder,
                              stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
@@ -175,19 +205,24 @@ def main():
         f"vcm {vcm:g} V, seed {seed}")
 
     # start the transistor decks, the converter first, and wait for the block decks
-    runs = Runs(["convert", "array", "comparator", "sampler_hold"], top, header, netlist)
+    runs = Runs(["convert", *BLOCK_DECKS], top, header, netlist)
     try:
-        runs.wait_for(["array", "comparator", "sampler_hold"])
+        runs.wait_for(BLOCK_DECKS)
 
         # read the model's parameters from the block decks
         record = measure.read_wrdata(top / "array" / "array.txt", array_figures.NAMES)
-        parameters = model_figures.array_parameters(record, vrefp, vrefn, vcm)
+        parameters = model_figures.array_parameters(record, vrefp, vrefn, vcm, WEIGHT_CODE)
         parameters["gain"] = model_figures.read_printed(runs.finished["sampler_hold"]["log"], "hold_gain")
         comparator = runs.finished["comparator"]["log"]
         # The bench prints the trip point, where the model takes an offset added to the input.
         parameters["offset_mv"] = -model_figures.read_printed(comparator, "offset_mv")
         parameters["noise_mv"] = model_figures.read_printed(comparator, "noise_mv")
         parameters["top_capacitance_f"] = model_figures.top_capacitance(netlist.read_text(), header.read_text())
+        tracking = sampler_track_figures.tracking_figures(
+            measure.read_wrdata(top / "sampler_track" / "sampler_track.txt", sampler_track_figures.NAMES))
+        parameters["track_delay_ns"] = tracking["delay_ns"]
+        parameters["track_curve_ns_per_v2"] = tracking["delay_curve_ns_per_v2"]
+        parameters.update(model_figures.droop_parameters(runs.finished["sampler_droop"]["log"]))
         parameters.update(temperature_c=temperature, vrefp=vrefp, vrefn=vrefn, vcm=vcm, seed=seed)
         model_folder = top / "model"
         model_folder.mkdir(exist_ok=True)
@@ -197,6 +232,7 @@ def main():
         amplitude = 10 ** (SINE_LEVEL_DB / 20) * span / 2
         ramp_count = int(round((1 + 2 * RAMP_OVERDRIVE) * model_figures.FULL_SCALE * RAMP_PER_CODE))
         sine = model_figures.sine_inputs(amplitude, SINE_SAMPLES, SINE_CYCLES)
+        fast_sine = model_figures.sine_inputs(amplitude, SINE_SAMPLES, FAST_SINE_CYCLES)
         ramp = model_figures.ramp_inputs(-(0.5 + RAMP_OVERDRIVE) * span, (0.5 + RAMP_OVERDRIVE) * span, ramp_count)
         # take the input levels from the converter deck, whose record comes last
         deck_levels = [float(value) for value in re.findall(r"(?m)^\.param vd\d = (\S+)",
@@ -211,14 +247,16 @@ def main():
         # noise, and kT/C at 0 K.
         say(f"running the model without noise on the {DC_INPUTS} inputs of the converter deck")
         quiet = {**parameters, "noise_mv": 0.0, "temperature_c": -273.15}
-        quiet_trim, quiet_dc = run_model(program, model_folder / "quiet", quiet, deck_levels)
+        quiet_trim, quiet_dc = run_model(program, model_folder / "quiet", quiet, model_figures.dc_inputs(deck_levels))
 
-        say(f"running the model with noise on {DC_INPUTS} + {len(sine)} + {len(ramp)} inputs")
-        model_trim, codes = run_model(program, model_folder / "noisy", parameters, deck_levels + sine + ramp)
+        say(f"running the model with noise on {DC_INPUTS} + {len(sine)} + {len(fast_sine)} + {len(ramp)} inputs")
+        model_trim, codes = run_model(program, model_folder / "noisy", parameters,
+                                      model_figures.dc_inputs(deck_levels) + sine + fast_sine + ramp)
         model_seconds = time.time() - model_start
         model_dc = codes[:DC_INPUTS]
         model_sine = codes[DC_INPUTS:DC_INPUTS + len(sine)]
-        model_ramp = codes[DC_INPUTS + len(sine):]
+        model_fast_sine = codes[DC_INPUTS + len(sine):DC_INPUTS + len(sine) + len(fast_sine)]
+        model_ramp = codes[DC_INPUTS + len(sine) + len(fast_sine):]
 
         # wait for the converter deck
         runs.wait_for(["convert"])
@@ -243,7 +281,13 @@ def main():
           f"whole: {parameters['top_capacitance_f']:.2f} fF (kT/C only)")
     print(f"  comparator trip point {-parameters['offset_mv']:+.4f} mV, taken as an input offset of "
           f"{parameters['offset_mv']:+.4f} mV")
-    print(f"  weights read at trim code {parameters['trim_reference']}, nearest zero bridge error")
+    print(f"  weights read at trim code {parameters['trim_reference']}, the bridge error at every code")
+    print(f"  tracking delay {parameters['track_delay_ns']:.3f} ns at zero input, growing by "
+          f"{parameters['track_curve_ns_per_v2']:+.3f} ns/V^2 (sampler_track, held error "
+          f"{tracking['error_lsb']:.3f} LSB after the best-fit gain and delay)")
+    print(f"  held difference changes {parameters['droop_linear'] * 1e6:+.3f} ppm a clock idle "
+          f"(cubic {parameters['droop_cubic_per_v2'] * 1e6:+.3f} ppm/V^2) and {parameters['decision_loss'] * 1e6:+.3f} "
+          "ppm a decision (sampler_droop)")
     print("  bridge error (LSB) at trim codes 0 to 15: "
           + " ".join(f"{parameters[f'bridge_error_{code}']:+.3f}" for code in range(model_figures.CODES)))
 
@@ -265,6 +309,13 @@ def main():
     print(f"model sine: {SINE_SAMPLES} conversions, {SINE_CYCLES} cycles, {amplitude * 1e3:.1f} mV peak "
           f"({SINE_LEVEL_DB} dB of the span), codes {min(model_sine)} to {max(model_sine)}")
     print(f"sndr_db = {model_figures.sndr_db(model_sine, SINE_CYCLES):.2f}")
+    fast_rate = FAST_SINE_CYCLES * model_figures.CONVERSION_RATE / SINE_SAMPLES
+    third = model_figures.harmonic_amplitude(model_fast_sine, FAST_SINE_CYCLES, 3)
+    fundamental = model_figures.harmonic_amplitude(model_fast_sine, FAST_SINE_CYCLES, 1)
+    print(f"model sine near 20 kHz: {SINE_SAMPLES} conversions, {FAST_SINE_CYCLES} cycles ({fast_rate / 1e3:.2f} kHz), "
+          f"codes {min(model_fast_sine)} to {max(model_fast_sine)}, third harmonic "
+          f"{20 * math.log10(max(third, 1e-12) / fundamental):.1f} dBc")
+    print(f"sndr_20k_db = {model_figures.sndr_db(model_fast_sine, FAST_SINE_CYCLES):.2f}")
     print(f"model ramp: {len(model_ramp)} conversions, {RAMP_PER_CODE} a code, histogram DNL and end-point INL, "
           "codes 0 and 1023 left out")
     print(f"dnl_lsb = {model_figures.worst_magnitude(dnl):.3f}")

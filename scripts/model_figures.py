@@ -14,7 +14,10 @@ CODES = 16
 FULL_SCALE = 1024
 SAR_GROUPS = range(1, GROUPS)
 SCALARS = ["gain", "top_capacitance_f", "temperature_c", "offset_mv", "noise_mv", "vrefp", "vrefn", "vcm", "seed",
-           "trim_reference"]
+           "trim_reference", "track_delay_ns", "track_curve_ns_per_v2", "droop_linear", "droop_cubic_per_v2",
+           "decision_loss"]
+CONVERSION_RATE = 576e3 / 12
+DROOP_CLOCKS = 10
 PARAMETER_KEYS = (SCALARS + [f"weight_p_{group}" for group in range(GROUPS)]
                   + [f"weight_n_{group}" for group in range(GROUPS)] + [f"bridge_error_{code}" for code in range(CODES)])
 
@@ -45,30 +48,31 @@ def simulation_errors(text):
 
 # array: weights per group and side, bridge error at every trim code
 
-def side_reads(record):
+def side_reads(record, full_codes=None):
     """Segment reads of the array bench for the top-plate difference, topp alone and topn alone (as -topn)."""
     zeros = [0.0] * len(record["time"])
-    both = array_figures.segment_reads(record)
-    p_only = array_figures.segment_reads({**record, "topn": zeros})
-    n_only = array_figures.segment_reads({**record, "topp": zeros})
+    both = array_figures.segment_reads(record, full_codes)
+    p_only = array_figures.segment_reads({**record, "topn": zeros}, full_codes)
+    n_only = array_figures.segment_reads({**record, "topp": zeros}, full_codes)
     return both, p_only, n_only
 
 
-def array_parameters(record, vrefp, vrefn, vcm):
-    """Bridge error at every trim code, the code nearest zero error, and each group's weight on each side there.
+def array_parameters(record, vrefp, vrefn, vcm, weight_code=None):
+    """Bridge error at every trim code, and each group's weight on each side at one code.
 
-    A weight is the top-plate step over the bottom-plate step of an up move: vcm to vrefp on the p side and vcm to
-    vrefn on the n side, so both weights are positive.
+    The weights are read at weight_code, the only segment that moves every group, or else at the code nearest zero
+    bridge error. A weight is the top-plate step over the bottom-plate step of an up move: vcm to vrefp on the p side
+    and vcm to vrefn on the n side, so both weights are positive.
     """
     if not vrefn < vcm < vrefp:
         raise measure.MeasureError(f"references {vrefn}, {vcm}, {vrefp} V are not in order")
-    both, p_only, n_only = side_reads(record)
+    both, p_only, n_only = side_reads(record, None if weight_code is None else {weight_code})
     if len(both) != CODES:
         raise measure.MeasureError(f"{len(both)} segments where {CODES} trim codes were expected")
     errors = array_figures.bridge_errors(both)
     if sorted(errors) != list(range(CODES)):
         raise measure.MeasureError(f"trim codes read {sorted(errors)}, not 0 to {CODES - 1}")
-    reference = array_figures.best_code(errors)
+    reference = array_figures.best_code(errors) if weight_code is None else weight_code
     index = [read["code"] for read in both].index(reference)
     parameters = {"trim_reference": reference}
     for group in range(GROUPS):
@@ -89,6 +93,38 @@ def span_volts(parameters):
     if parameters["gain"] <= 0:
         raise measure.MeasureError("the sampling gain is not positive")
     return FULL_SCALE * sum(steps) / units / parameters["gain"]
+
+
+# holding: droop of the held difference from the droop bench
+
+def droop_parameters(text):
+    """Linear and cubic idle droop per clock and the change a decision, from the droop bench's log.
+
+    The bench holds two differences for ten idle clocks and the first again while the comparator decides every
+    clock. An idle change d(v) = (a + b v^2) v a clock through both idle runs gives a and b; the decisions' own
+    share is the clocked change less the idle one, over ten decisions, divided by the held difference.
+    """
+    number = r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"
+    held = [float(p) - float(n) for p, n in
+            re.findall(rf"(?m)^\s*held\s+{number}\s+V on topp and\s+{number}\s+V on topn\s*$", text)]
+    change = [float(value) * measure.LSB_VOLTS
+              for value in re.findall(rf"(?m)^\s*differential change is\s+{number}\s+LSB\s*$", text)]
+    if len(held) != 3 or len(change) != 3:
+        raise measure.MeasureError(f"the droop log holds {len(held)} held levels and {len(change)} changes "
+                                   "where 3 of each were expected")
+    if any(not math.isfinite(value) for value in held + change):
+        raise measure.MeasureError("the droop log holds a value that is no number")
+    first, second = held[0], held[1]
+    if min(abs(first), abs(second)) < 0.1 or abs(abs(first) - abs(second)) < 0.02:
+        raise measure.MeasureError(f"held differences {first:.3f} and {second:.3f} V cannot separate two terms")
+    rate_first = change[0] / DROOP_CLOCKS / first
+    rate_second = change[1] / DROOP_CLOCKS / second
+    cubic = (rate_first - rate_second) / (first ** 2 - second ** 2)
+    linear = rate_first - cubic * first ** 2
+    if abs(held[2] - first) > 0.01:
+        raise measure.MeasureError(f"the clocked run held {held[2]:.3f} V where the idle one held {first:.3f} V")
+    decision = (change[2] - change[0]) / DROOP_CLOCKS / held[2]
+    return {"droop_linear": linear, "droop_cubic_per_v2": cubic, "decision_loss": decision}
 
 
 # extracted array: top-plate capacitance for kT/C
@@ -176,12 +212,56 @@ def write_parameters(path, parameters):
 
 # stimulus and codes of the model
 
-def sine_inputs(amplitude, count, cycles):
-    return [amplitude * math.sin(2 * math.pi * cycles * index / count) for index in range(count)]
+def sine_inputs(amplitude, count, cycles, rate=CONVERSION_RATE):
+    """Level and slope (V, V/s) of a coherent sine at each sampling instant."""
+    omega = 2 * math.pi * cycles * rate / count
+    phases = [2 * math.pi * cycles * index / count for index in range(count)]
+    return [(amplitude * math.sin(phase), amplitude * omega * math.cos(phase)) for phase in phases]
 
 
-def ramp_inputs(low, high, count):
-    return [low + (high - low) * index / (count - 1) for index in range(count)]
+def ramp_inputs(low, high, count, rate=CONVERSION_RATE):
+    """Level and slope of a ramp that moves one step a conversion."""
+    slope = (high - low) / (count - 1) * rate
+    return [(low + (high - low) * index / (count - 1), slope) for index in range(count)]
+
+
+def dc_inputs(levels):
+    return [(level, 0.0) for level in levels]
+
+
+def write_inputs(path, inputs):
+    """One sampling instant a line: the differential level and its slope."""
+    lines = []
+    for level, slope in inputs:
+        if not (math.isfinite(level) and math.isfinite(slope)):
+            raise measure.MeasureError(f"input {level} V at {slope} V/s is no number")
+        lines.append(f"{level:.9g} {slope:.9g}\n")
+    if not lines:
+        raise measure.MeasureError("no input to write")
+    with open(path, "w") as file:
+        file.write("".join(lines))
+
+
+def harmonic_amplitude(codes, cycles, order):
+    """Amplitude in codes of a harmonic of a coherent sine, folded into the first Nyquist zone."""
+    values = numpy.asarray(codes, dtype=float)
+    count = len(values)
+    if count < 16 or math.gcd(count, cycles) != 1:
+        raise measure.MeasureError(f"{count} samples of {cycles} cycles are no coherent record")
+    spectrum = numpy.fft.fft(values - values.mean())
+    index = (order * cycles) % count
+    return 2 * abs(spectrum[index]) / count
+
+
+def fundamental_phase(codes, cycles):
+    """Phase in radians of the fundamental against a sine that starts at zero with the record."""
+    values = numpy.asarray(codes, dtype=float)
+    count = len(values)
+    if count < 16 or math.gcd(count, cycles) != 1:
+        raise measure.MeasureError(f"{count} samples of {cycles} cycles are no coherent record")
+    spectrum = numpy.fft.fft(values - values.mean())
+    # a sine sin(w n + p) has its bin at angle p - pi/2
+    return math.remainder(numpy.angle(spectrum[cycles]) + math.pi / 2, 2 * math.pi)
 
 
 def read_model_codes(path, expected):

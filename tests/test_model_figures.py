@@ -19,7 +19,9 @@ UNITS = {9: 256, 8: 128, 7: 64, 6: 32, 5: 16, 4: 8, 3: 4, 2: 2, 1: 1, 0: 1}
 
 def ideal_parameters(gain=1.0):
     parameters = {"gain": gain, "top_capacitance_f": 500.0, "temperature_c": 27.0, "offset_mv": 0.0,
-                  "noise_mv": 0.3, "vrefp": 1.0, "vrefn": 0.2, "vcm": 0.6, "seed": 1, "trim_reference": 8}
+                  "noise_mv": 0.3, "vrefp": 1.0, "vrefn": 0.2, "vcm": 0.6, "seed": 1, "trim_reference": 8,
+                  "track_delay_ns": 0.0, "track_curve_ns_per_v2": 0.0, "droop_linear": 0.0, "droop_cubic_per_v2": 0.0,
+                  "decision_loss": 0.0}
     for group, units in UNITS.items():
         parameters[f"weight_p_{group}"] = units / 512
         parameters[f"weight_n_{group}"] = units / 512
@@ -28,8 +30,11 @@ def ideal_parameters(gain=1.0):
     return parameters
 
 
-def side_record(p_steps, n_steps, return_steps, level=1.2, dt=10e-9):
-    """An array bench record of 16 segments, trim codes 0 to 15, with each side's top plate moving on its own."""
+def side_record(p_steps, n_steps, return_steps, level=1.2, dt=10e-9, full_code=None):
+    """An array bench record of 16 segments, trim codes 0 to 15, with each side's top plate moving on its own.
+
+    With full_code, only that code's segment moves every group, and the others move the 1 Cu group alone.
+    """
     slot = 400e-9
     length = 1400e-9 + len(array_figures.GROUPS) * slot
     names = array_figures.NAMES
@@ -48,6 +53,8 @@ def side_record(p_steps, n_steps, return_steps, level=1.2, dt=10e-9):
             topp += return_steps[code] / 2
             topn -= return_steps[code] / 2
         for position, group in enumerate(array_figures.GROUPS):
+            if full_code is not None and code != full_code and group != 5:
+                continue
             start = 1400e-9 + position * slot
             if start <= local < start + 200e-9:
                 values[array_figures.MOVES[group]] = level
@@ -107,6 +114,27 @@ def test_weights_per_side_and_bridge_error():
     assert parameters["weight_p_7"] == pytest.approx(64 / 512, rel=1e-6)
     assert parameters["weight_n_7"] == pytest.approx(1.02 * 64 / 512, rel=1e-6)
     assert parameters["weight_n_0"] == pytest.approx(1 / 512, rel=1e-6)
+
+
+def test_weights_at_a_named_code_with_the_others_moving_one_group():
+    p_steps = {group: 0.4 * units / 512 for group, units in UNITS.items()}
+    n_steps = dict(p_steps)
+    n_steps[8] *= 0.97
+    one_cu = p_steps[5] + n_steps[5]
+    return_steps = [one_cu * 0.5 * (code - 3) / 16 for code in range(16)]
+    record = side_record(p_steps, n_steps, return_steps, full_code=8)
+    parameters = model_figures.array_parameters(record, 1.0, 0.2, 0.6, weight_code=8)
+    assert parameters["trim_reference"] == 8
+    assert parameters["bridge_error_3"] == pytest.approx(0.0, abs=1e-6)
+    assert parameters["bridge_error_15"] == pytest.approx(6.0, abs=1e-6)
+    assert parameters["weight_n_8"] == pytest.approx(0.97 * 128 / 512, rel=1e-6)
+    assert parameters["weight_p_8"] == pytest.approx(128 / 512, rel=1e-6)
+    # read as if every segment moved every group, the record is short of moves
+    with pytest.raises(measure.MeasureError, match="where one of each was expected"):
+        model_figures.array_parameters(record, 1.0, 0.2, 0.6)
+    # a segment that moves more than the 1 Cu group where only that was expected
+    with pytest.raises(measure.MeasureError, match="should move only the scale group"):
+        model_figures.array_parameters(side_record(p_steps, n_steps, return_steps), 1.0, 0.2, 0.6, weight_code=8)
 
 
 def test_weights_scale_with_unequal_reference_steps():

@@ -11,6 +11,7 @@ package logic_parameters;
 
     real gain, top_capacitance_f, temperature_c, offset_mv, noise_mv, vrefp, vrefn, vcm;
     integer seed, trim_reference;
+    real track_delay_ns, track_curve_ns_per_v2, droop_linear, droop_cubic_per_v2, decision_loss;
     real weight_p [0:GROUPS-1];
     real weight_n [0:GROUPS-1];
     real bridge_error [0:CODES-1];
@@ -55,13 +56,18 @@ package logic_parameters;
             else if (key == "vcm") vcm = value;
             else if (key == "seed") seed = $rtoi(value);
             else if (key == "trim_reference") trim_reference = $rtoi(value);
+            else if (key == "track_delay_ns") track_delay_ns = value;
+            else if (key == "track_curve_ns_per_v2") track_curve_ns_per_v2 = value;
+            else if (key == "droop_linear") droop_linear = value;
+            else if (key == "droop_cubic_per_v2") droop_cubic_per_v2 = value;
+            else if (key == "decision_loss") decision_loss = value;
             else if ($sscanf(key, "weight_p_%d", index) == 1) weight_p[index] = value;
             else if ($sscanf(key, "weight_n_%d", index) == 1) weight_n[index] = value;
             else if ($sscanf(key, "bridge_error_%d", index) == 1) bridge_error[index] = value;
             else $fatal(1, "unknown parameter %s in %s", key, path);
         end
         $fclose(fd);
-        if (count != 10 + 2 * GROUPS + CODES) $fatal(1, "%0d parameters in %s", count, path);
+        if (count != 15 + 2 * GROUPS + CODES) $fatal(1, "%0d parameters in %s", count, path);
     endtask
 
     task automatic write_parameters(input string path);
@@ -78,6 +84,11 @@ package logic_parameters;
         $fdisplay(fd, "vcm %.17g", vcm);
         $fdisplay(fd, "seed %0d", seed);
         $fdisplay(fd, "trim_reference %0d", trim_reference);
+        $fdisplay(fd, "track_delay_ns %.17g", track_delay_ns);
+        $fdisplay(fd, "track_curve_ns_per_v2 %.17g", track_curve_ns_per_v2);
+        $fdisplay(fd, "droop_linear %.17g", droop_linear);
+        $fdisplay(fd, "droop_cubic_per_v2 %.17g", droop_cubic_per_v2);
+        $fdisplay(fd, "decision_loss %.17g", decision_loss);
         for (int group = 0; group < GROUPS; group++) begin
             $fdisplay(fd, "weight_p_%0d %.17g", group, weight_p[group]);
             $fdisplay(fd, "weight_n_%0d %.17g", group, weight_n[group]);
@@ -105,6 +116,7 @@ module logic_tb;
     logic       clk = 1'b0;
     logic       rst_n = 1'b0;
     real        vin = 0.0;
+    real        vin_slope = 0.0;
     logic [9:0] data;
     logic       valid, cal_done;
     logic [3:0] trim;
@@ -393,6 +405,7 @@ module logic_reset_tb;
     logic       clk = 1'b0;
     logic       rst_n = 1'b0;
     real        vin = 0.0;
+    real        vin_slope = 0.0;
     logic [9:0] data;
     logic       valid, cal_done;
     logic [3:0] trim;
