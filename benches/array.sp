@@ -45,16 +45,28 @@ v_lo5 c_lo5 0 pulse({vdd} 0 {treturn} {tedge} {tedge} {tseg - treturn - tedge} {
 v_pre c_pre 0 pulse({vdd} 0 {treturn} {tedge} {tedge} {tseg - treturn - tedge} {tseg})
 
 * one differential move of each group, MSB first, every unit back at vcm in between
-v_hi9 c_hi9 0 pulse(0 {vdd} {tgroup + 0 * tslot} {tedge} {tedge} {twidth} {tseg})
-v_hi8 c_hi8 0 pulse(0 {vdd} {tgroup + 1 * tslot} {tedge} {tedge} {twidth} {tseg})
-v_hi7 c_hi7 0 pulse(0 {vdd} {tgroup + 2 * tslot} {tedge} {tedge} {twidth} {tseg})
-v_hi6 c_hi6 0 pulse(0 {vdd} {tgroup + 3 * tslot} {tedge} {tedge} {twidth} {tseg})
+* Only the segments of trim codes 5 to 10, around the code nearest zero error, move every group, because each
+* move costs its edges. The other segments move only the 1 Cu group, which scales their bridge error.
+v_window window 0 pwl(0 0 {5 * tseg} 0 {5 * tseg + tedge} 1 {11 * tseg} 1 {11 * tseg + tedge} 0)
+v_all9 c_all9 0 pulse(0 {vdd} {tgroup + 0 * tslot} {tedge} {tedge} {twidth} {tseg})
+v_all8 c_all8 0 pulse(0 {vdd} {tgroup + 1 * tslot} {tedge} {tedge} {twidth} {tseg})
+v_all7 c_all7 0 pulse(0 {vdd} {tgroup + 2 * tslot} {tedge} {tedge} {twidth} {tseg})
+v_all6 c_all6 0 pulse(0 {vdd} {tgroup + 3 * tslot} {tedge} {tedge} {twidth} {tseg})
 v_hi5 c_hi5 0 pulse(0 {vdd} {tgroup + 4 * tslot} {tedge} {tedge} {twidth} {tseg})
-v_hi4 c_hi4 0 pulse(0 {vdd} {tgroup + 5 * tslot} {tedge} {tedge} {twidth} {tseg})
-v_hi3 c_hi3 0 pulse(0 {vdd} {tgroup + 6 * tslot} {tedge} {tedge} {twidth} {tseg})
-v_hi2 c_hi2 0 pulse(0 {vdd} {tgroup + 7 * tslot} {tedge} {tedge} {twidth} {tseg})
-v_hi1 c_hi1 0 pulse(0 {vdd} {tgroup + 8 * tslot} {tedge} {tedge} {twidth} {tseg})
-v_hi0 c_hi0 0 pulse(0 {vdd} {tgroup + 9 * tslot} {tedge} {tedge} {twidth} {tseg})
+v_all4 c_all4 0 pulse(0 {vdd} {tgroup + 5 * tslot} {tedge} {tedge} {twidth} {tseg})
+v_all3 c_all3 0 pulse(0 {vdd} {tgroup + 6 * tslot} {tedge} {tedge} {twidth} {tseg})
+v_all2 c_all2 0 pulse(0 {vdd} {tgroup + 7 * tslot} {tedge} {tedge} {twidth} {tseg})
+v_all1 c_all1 0 pulse(0 {vdd} {tgroup + 8 * tslot} {tedge} {tedge} {twidth} {tseg})
+v_all0 c_all0 0 pulse(0 {vdd} {tgroup + 9 * tslot} {tedge} {tedge} {twidth} {tseg})
+b_hi9 c_hi9 0 v = v(c_all9) * v(window)
+b_hi8 c_hi8 0 v = v(c_all8) * v(window)
+b_hi7 c_hi7 0 v = v(c_all7) * v(window)
+b_hi6 c_hi6 0 v = v(c_all6) * v(window)
+b_hi4 c_hi4 0 v = v(c_all4) * v(window)
+b_hi3 c_hi3 0 v = v(c_all3) * v(window)
+b_hi2 c_hi2 0 v = v(c_all2) * v(window)
+b_hi1 c_hi1 0 v = v(c_all1) * v(window)
+b_hi0 c_hi0 0 v = v(c_all0) * v(window)
 
 * preset of the LSB units rides on the up lines through OR gates in the kit's cells
 xor4 c_hi4_or c_hi4 c_pre vdd 0 sg13g2_or2_1

@@ -21,11 +21,11 @@ def edges_between(edges, start, end):
     return [edge for edge in edges if start <= edge < end]
 
 
-def segment_reads(record, full_codes=None):
+def segment_reads(record):
     """For each release of the top plates: the trim code, the return step and each group's step, in volts.
 
-    Every segment moves every group, unless full_codes names the trim codes that do: the other segments then move
-    only the 1 Cu group, whose step scales the bridge error.
+    A segment moves either every group or the 1 Cu group alone, whose step scales the bridge error; each read says
+    which (full).
     """
     times = record["time"]
     threshold = max(record["s_inner"]) / 2
@@ -43,27 +43,37 @@ def segment_reads(record, full_codes=None):
     for index, release in enumerate(releases):
         end = releases[index + 1] if index + 1 < len(releases) else times[-1]
         code = measure.code_at(record, TRIM, release, threshold)
-        groups = GROUPS if full_codes is None or code in full_codes else [SCALE_GROUP]
         returned = edges_between(returns, release, end)
-        first_move = edges_between(rises[groups[0]], release, end)
-        if len(returned) != 1 or len(first_move) != 1:
+        if len(returned) != 1:
             raise measure.MeasureError(f"segment at {release * 1e6:.3f} us has {len(returned)} return edges "
-                                       f"and {len(first_move)} moves of group {groups[0]}, where one of each was expected")
+                                       "where one was expected")
+        moving = [group for group in GROUPS
+                  if edges_between(rises[group], returned[0], end) or edges_between(falls[group], returned[0], end)]
+        if moving not in (GROUPS, [SCALE_GROUP]):
+            raise measure.MeasureError(f"segment at {release * 1e6:.3f} us moves groups {moving}, where every group "
+                                       f"or group {SCALE_GROUP} alone was expected")
+        first_move = edges_between(rises[moving[0]], release, end)
         return_step = difference(first_move[0] - BEFORE_EDGE) - difference(returned[0] - BEFORE_EDGE)
         steps = {}
-        for group in GROUPS:
+        for group in moving:
             up = edges_between(rises[group], returned[0], end)
             down = edges_between(falls[group], returned[0], end)
-            if group not in groups:
-                if up or down:
-                    raise measure.MeasureError(f"group {group} moves in the segment of trim code {code}, "
-                                               "which should move only the scale group")
-                continue
             if len(up) != 1 or len(down) != 1 or down[0] <= up[0]:
                 raise measure.MeasureError(f"group {group} has no single move in the segment at {release * 1e6:.3f} us")
             steps[group] = difference(down[0] - BEFORE_EDGE) - difference(up[0] - BEFORE_EDGE)
-        reads.append({"code": code, "return_step": return_step, "steps": steps})
+        reads.append({"code": code, "return_step": return_step, "steps": steps, "full": moving == GROUPS})
     return reads
+
+
+def full_read(reads, code):
+    """The read of a trim code whose segment moved every group."""
+    found = [read for read in reads if read["code"] == code]
+    if len(found) != 1:
+        raise measure.MeasureError(f"trim code {code} was read {len(found)} times where once was expected")
+    if not found[0]["full"]:
+        raise measure.MeasureError(f"trim code {code} lies nearest zero bridge error, but its segment moved only "
+                                   f"group {SCALE_GROUP}, so its weights were not read")
+    return found[0]
 
 
 def bridge_errors(reads):
@@ -118,7 +128,7 @@ def main():
     print(f"trim code nearest zero: {chosen}")
 
     # group weights at that code
-    steps = next(read["steps"] for read in reads if read["code"] == chosen)
+    steps = full_read(reads, chosen)["steps"]
     weights = group_errors(steps)
     print(f"16 Cu group step {steps[9] * 1e3:.3f} mV, {steps[9] / measure.LSB_VOLTS:.2f} LSB of the reference span")
     for group in GROUPS:

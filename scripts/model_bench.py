@@ -31,7 +31,6 @@ DC_INPUTS = 4
 SINE_SAMPLES = 4096
 SINE_CYCLES = 401
 FAST_SINE_CYCLES = 1709
-WEIGHT_CODE = 8
 SINE_LEVEL_DB = -0.5
 RAMP_PER_CODE = 64
 RAMP_OVERDRIVE = 0.02
@@ -70,31 +69,8 @@ def build_deck(name, folder, header, netlist):
         end = max(index for index, line in enumerate(lines) if line.strip().lower() == ".endc")
         lines.insert(end, f"wrdata convert_trim.txt {' '.join(f'v({node})' for node in TRIM_NAMES)}")
         lines.insert(0, f".save {' '.join(f'v({node})' for node in TRIM_NAMES)}")
-    if name == "array":
-        lines = weights_at_one_code(lines)
     text = [f"* model bench: {name}", f'.include "{header}"', f'.include "{netlist}"', *lines, ".end"]
     (folder / "run.sp").write_text("\n".join(text) + "\n")
-
-
-def weights_at_one_code(lines):
-    """The array deck with every group but the 1 Cu one moving only in the segment of WEIGHT_CODE.
-
-    The model needs every group's weight at one trim code and the bridge error at all 16, and each move costs
-    its edges, so the other segments move only the 1 Cu group that scales their bridge error.
-    """
-    pattern = re.compile(r"(?i)^(v_hi(\d)\s+c_hi\d\s+0\s+pulse\(0 \{vdd\} \{)(tgroup \+ \d \* tslot)(\} "
-                         r"\{tedge\} \{tedge\} \{twidth\} \{)(tseg)(\}\))\s*$")
-    changed, result = 0, []
-    for line in lines:
-        match = pattern.match(line)
-        if match and match[2] != str(array_figures.SCALE_GROUP):
-            line = f"{match[1]}{WEIGHT_CODE} * tseg + {match[3]}{match[4]}16 * tseg{match[6]}"
-            changed += 1
-        result.append(line)
-    if changed != len(array_figures.GROUPS) - 1:
-        raise measure.MeasureError(f"{changed} group moves of the array deck were found where "
-                                   f"{len(array_figures.GROUPS) - 1} were expected")
-    return result
 
 
 # transistor runs
@@ -211,7 +187,7 @@ def main():
 
         # read the model's parameters from the block decks
         record = measure.read_wrdata(top / "array" / "array.txt", array_figures.NAMES)
-        parameters = model_figures.array_parameters(record, vrefp, vrefn, vcm, WEIGHT_CODE)
+        parameters = model_figures.array_parameters(record, vrefp, vrefn, vcm)
         parameters["gain"] = model_figures.read_printed(runs.finished["sampler_hold"]["log"], "hold_gain")
         comparator = runs.finished["comparator"]["log"]
         # The bench prints the trip point, where the model takes an offset added to the input.
@@ -281,7 +257,7 @@ def main():
           f"whole: {parameters['top_capacitance_f']:.2f} fF (kT/C only)")
     print(f"  comparator trip point {-parameters['offset_mv']:+.4f} mV, taken as an input offset of "
           f"{parameters['offset_mv']:+.4f} mV")
-    print(f"  weights read at trim code {parameters['trim_reference']}, the bridge error at every code")
+    print(f"  weights read at trim code {parameters['trim_reference']}, nearest zero bridge error")
     print(f"  tracking delay {parameters['track_delay_ns']:.3f} ns at zero input, growing by "
           f"{parameters['track_curve_ns_per_v2']:+.3f} ns/V^2 (sampler_track, held error "
           f"{tracking['error_lsb']:.3f} LSB after the best-fit gain and delay)")

@@ -48,36 +48,36 @@ def simulation_errors(text):
 
 # array: weights per group and side, bridge error at every trim code
 
-def side_reads(record, full_codes=None):
+def side_reads(record):
     """Segment reads of the array bench for the top-plate difference, topp alone and topn alone (as -topn)."""
     zeros = [0.0] * len(record["time"])
-    both = array_figures.segment_reads(record, full_codes)
-    p_only = array_figures.segment_reads({**record, "topn": zeros}, full_codes)
-    n_only = array_figures.segment_reads({**record, "topp": zeros}, full_codes)
+    both = array_figures.segment_reads(record)
+    p_only = array_figures.segment_reads({**record, "topn": zeros})
+    n_only = array_figures.segment_reads({**record, "topp": zeros})
     return both, p_only, n_only
 
 
-def array_parameters(record, vrefp, vrefn, vcm, weight_code=None):
-    """Bridge error at every trim code, and each group's weight on each side at one code.
+def array_parameters(record, vrefp, vrefn, vcm):
+    """Bridge error at every trim code, the code nearest zero error, and each group's weight on each side there.
 
-    The weights are read at weight_code, the only segment that moves every group, or else at the code nearest zero
-    bridge error. A weight is the top-plate step over the bottom-plate step of an up move: vcm to vrefp on the p side
-    and vcm to vrefn on the n side, so both weights are positive.
+    A weight is the top-plate step over the bottom-plate step of an up move: vcm to vrefp on the p side and vcm to
+    vrefn on the n side, so both weights are positive.
     """
     if not vrefn < vcm < vrefp:
         raise measure.MeasureError(f"references {vrefn}, {vcm}, {vrefp} V are not in order")
-    both, p_only, n_only = side_reads(record, None if weight_code is None else {weight_code})
+    both, p_only, n_only = side_reads(record)
     if len(both) != CODES:
         raise measure.MeasureError(f"{len(both)} segments where {CODES} trim codes were expected")
     errors = array_figures.bridge_errors(both)
     if sorted(errors) != list(range(CODES)):
         raise measure.MeasureError(f"trim codes read {sorted(errors)}, not 0 to {CODES - 1}")
-    reference = array_figures.best_code(errors) if weight_code is None else weight_code
-    index = [read["code"] for read in both].index(reference)
+    reference = array_figures.best_code(errors)
+    p_steps = array_figures.full_read(p_only, reference)["steps"]
+    n_steps = array_figures.full_read(n_only, reference)["steps"]
     parameters = {"trim_reference": reference}
     for group in range(GROUPS):
-        parameters[f"weight_p_{group}"] = p_only[index]["steps"][group] / (vrefp - vcm)
-        parameters[f"weight_n_{group}"] = n_only[index]["steps"][group] / (vcm - vrefn)
+        parameters[f"weight_p_{group}"] = p_steps[group] / (vrefp - vcm)
+        parameters[f"weight_n_{group}"] = n_steps[group] / (vcm - vrefn)
         if parameters[f"weight_p_{group}"] <= 0 or parameters[f"weight_n_{group}"] <= 0:
             raise measure.MeasureError(f"group {group} moves a top plate the wrong way at trim code {reference}")
     for code in range(CODES):

@@ -33,7 +33,7 @@ def synthetic_record(segments, level=1.2, dt=10e-9):
         difference = return_step if local >= 1000e-9 else 0.0
         for position, group in enumerate(array_figures.GROUPS):
             start = 1400e-9 + position * slot
-            if start <= local < start + 200e-9:
+            if group in steps and start <= local < start + 200e-9:
                 controls[array_figures.MOVES[group]] = level
                 difference += steps[group]
         controls["topp"] = 0.6 + difference / 2
@@ -53,6 +53,32 @@ def test_segment_reads_recover_steps_and_codes():
     assert reads[1]["return_step"] == pytest.approx(-0.001, abs=1e-9)
     assert reads[0]["steps"][8] == pytest.approx(NOMINAL[8] * 1.01, abs=1e-9)
     assert reads[1]["steps"][0] == pytest.approx(NOMINAL[0], abs=1e-9)
+
+
+def test_segments_moving_the_1cu_group_alone_read_the_bridge_error_only():
+    scale_only = {5: NOMINAL[5]}
+    record = synthetic_record([(4, NOMINAL[5] / 8, scale_only), (5, 0.0, NOMINAL), (6, -NOMINAL[5] / 8, scale_only)])
+    reads = array_figures.segment_reads(record)
+    assert [read["full"] for read in reads] == [False, True, False]
+    assert array_figures.bridge_errors(reads) == pytest.approx({4: 2.0, 5: 0.0, 6: -2.0})
+    assert array_figures.full_read(reads, 5)["steps"][9] == pytest.approx(NOMINAL[9], abs=1e-9)
+
+
+def test_nearest_code_without_every_move_fails():
+    scale_only = {5: NOMINAL[5]}
+    record = synthetic_record([(4, 0.0, scale_only), (5, NOMINAL[5] / 8, NOMINAL)])
+    reads = array_figures.segment_reads(record)
+    assert array_figures.best_code(array_figures.bridge_errors(reads)) == 4
+    with pytest.raises(measure.MeasureError, match="moved only group 5"):
+        array_figures.full_read(reads, 4)
+    with pytest.raises(measure.MeasureError, match="read 0 times"):
+        array_figures.full_read(reads, 7)
+
+
+def test_segment_with_some_groups_missing_fails():
+    partial = {group: NOMINAL[group] for group in (9, 8, 5)}
+    with pytest.raises(measure.MeasureError, match=r"moves groups \[9, 8, 5\]"):
+        array_figures.segment_reads(synthetic_record([(4, 0.0, partial)]))
 
 
 def test_bridge_error_has_sign_and_scale_of_the_1cu_move():
@@ -116,7 +142,7 @@ def test_repeated_code_fails():
 def test_segment_without_moves_fails():
     record = synthetic_record([(0, 0.0, NOMINAL)])
     record["hi9"] = [0.0] * len(record["hi9"])
-    with pytest.raises(measure.MeasureError, match="moves of group 9"):
+    with pytest.raises(measure.MeasureError, match="where every group"):
         array_figures.segment_reads(record)
 
 

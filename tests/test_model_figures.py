@@ -116,25 +116,22 @@ def test_weights_per_side_and_bridge_error():
     assert parameters["weight_n_0"] == pytest.approx(1 / 512, rel=1e-6)
 
 
-def test_weights_at_a_named_code_with_the_others_moving_one_group():
+def test_weights_at_the_nearest_code_with_the_others_moving_one_group():
     p_steps = {group: 0.4 * units / 512 for group, units in UNITS.items()}
     n_steps = dict(p_steps)
     n_steps[8] *= 0.97
     one_cu = p_steps[5] + n_steps[5]
-    return_steps = [one_cu * 0.5 * (code - 3) / 16 for code in range(16)]
-    record = side_record(p_steps, n_steps, return_steps, full_code=8)
-    parameters = model_figures.array_parameters(record, 1.0, 0.2, 0.6, weight_code=8)
+    return_steps = [one_cu * 0.5 * (code - 8) / 16 for code in range(16)]
+    parameters = model_figures.array_parameters(side_record(p_steps, n_steps, return_steps, full_code=8), 1.0, 0.2, 0.6)
     assert parameters["trim_reference"] == 8
-    assert parameters["bridge_error_3"] == pytest.approx(0.0, abs=1e-6)
-    assert parameters["bridge_error_15"] == pytest.approx(6.0, abs=1e-6)
+    assert parameters["bridge_error_3"] == pytest.approx(-2.5, abs=1e-6)
+    assert parameters["bridge_error_15"] == pytest.approx(3.5, abs=1e-6)
     assert parameters["weight_n_8"] == pytest.approx(0.97 * 128 / 512, rel=1e-6)
     assert parameters["weight_p_8"] == pytest.approx(128 / 512, rel=1e-6)
-    # read as if every segment moved every group, the record is short of moves
-    with pytest.raises(measure.MeasureError, match="where one of each was expected"):
-        model_figures.array_parameters(record, 1.0, 0.2, 0.6)
-    # a segment that moves more than the 1 Cu group where only that was expected
-    with pytest.raises(measure.MeasureError, match="should move only the scale group"):
-        model_figures.array_parameters(side_record(p_steps, n_steps, return_steps), 1.0, 0.2, 0.6, weight_code=8)
+    # the code nearest zero error moved only the 1 Cu group, so no weight was read there
+    shifted = [one_cu * 0.5 * (code - 3) / 16 for code in range(16)]
+    with pytest.raises(measure.MeasureError, match="moved only group 5"):
+        model_figures.array_parameters(side_record(p_steps, n_steps, shifted, full_code=8), 1.0, 0.2, 0.6)
 
 
 def test_weights_scale_with_unequal_reference_steps():

@@ -156,17 +156,3 @@ def test_droop_pulls_codes_toward_mid_scale_on_both_sides(program, tmp_path):
     gained = model_dc(program, tmp_path / "gained", levels, droop_linear=0.01)
     assert gained[1] - plain[1] == pytest.approx(3.2, abs=1.5)
 
-
-# array deck of the model bench
-
-def test_array_deck_moves_every_group_in_one_segment_only():
-    lines = open(os.path.join(model_bench.ROOT, "benches", "array.sp")).read().splitlines()
-    changed = model_bench.weights_at_one_code(lines)
-    moves = [line for line in changed if line.startswith("v_hi")]
-    assert len(moves) == 10
-    assert sum("16 * tseg}" in line for line in moves) == 9
-    assert all(f"{model_bench.WEIGHT_CODE} * tseg + tgroup" in line for line in moves if not line.startswith("v_hi5"))
-    assert [line for line in moves if line.startswith("v_hi5")] == [
-        "v_hi5 c_hi5 0 pulse(0 {vdd} {tgroup + 4 * tslot} {tedge} {tedge} {twidth} {tseg})"]
-    with pytest.raises(measure.MeasureError, match="8 group moves"):
-        model_bench.weights_at_one_code([line for line in lines if not line.startswith("v_hi9")])
