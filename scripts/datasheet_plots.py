@@ -54,18 +54,23 @@ def model_folder(run):
     return folder
 
 
+def input_levels(path):
+    """The levels of a model input file, one sampling instant a line with its slope beside it."""
+    return [float(line.split()[0]) for line in path.read_text().splitlines() if line.strip()]
+
+
 def model_records(run):
-    """The noisy model run's codes, split into the DC inputs, the sine and the ramp."""
+    """The noisy model run's codes, split into the DC inputs, the two sines and the ramp."""
     noisy = model_folder(run) / "model" / "noisy"
-    inputs = (noisy / "inputs.txt").read_text().split()
-    _, codes = model_figures.read_model_codes(noisy / "codes.txt", len(inputs))
+    _, codes = model_figures.read_model_codes(noisy / "codes.txt", len(input_levels(noisy / "inputs.txt")))
     dc = model_bench.DC_INPUTS
     sine_end = dc + model_bench.SINE_SAMPLES
-    return codes[:dc], codes[dc:sine_end], codes[sine_end:]
+    fast_end = sine_end + model_bench.SINE_SAMPLES
+    return codes[:dc], codes[dc:sine_end], codes[sine_end:fast_end], codes[fast_end:]
 
 
 def plot_linearity(run, out):
-    _, _, ramp = model_records(run)
+    _, _, _, ramp = model_records(run)
     dnl, inl = model_figures.ramp_linearity(ramp)
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(7, 4.2), sharex=True)
     top.plot(range(1, 1023), dnl, linewidth=0.6)
@@ -81,19 +86,23 @@ def plot_linearity(run, out):
 
 
 def plot_spectrum(run, out):
-    _, sine, _ = model_records(run)
-    values = numpy.asarray(sine, dtype=float)
-    power = numpy.abs(numpy.fft.rfft(values - values.mean())) ** 2
-    level = 10 * numpy.log10(numpy.maximum(power, 1e-30) / power.max())
-    frequency = numpy.arange(len(power)) / len(values)
-    sndr = model_figures.sndr_db(sine, model_bench.SINE_CYCLES)
-    figure, axis = plt.subplots(figsize=(7, 3.2))
-    axis.plot(frequency[1:], level[1:], linewidth=0.6)
-    axis.set_xlabel("frequency (fraction of the sample rate)")
-    axis.set_ylabel("dB below the signal")
-    axis.set_ylim(-140, 5)
-    axis.set_title(f"{len(values)} samples, {model_bench.SINE_CYCLES} cycles, SNDR {sndr:.1f} dB", fontsize=9)
-    axis.grid(alpha=0.3)
+    _, sine, fast_sine, _ = model_records(run)
+    figure, axes = plt.subplots(2, 1, figsize=(7, 5.4), sharex=True)
+    for axis, codes, cycles in ((axes[0], sine, model_bench.SINE_CYCLES),
+                                (axes[1], fast_sine, model_bench.FAST_SINE_CYCLES)):
+        values = numpy.asarray(codes, dtype=float)
+        power = numpy.abs(numpy.fft.rfft(values - values.mean())) ** 2
+        level = 10 * numpy.log10(numpy.maximum(power, 1e-30) / power.max())
+        frequency = numpy.arange(len(power)) / len(values)
+        sndr = model_figures.sndr_db(codes, cycles)
+        axis.plot(frequency[1:], level[1:], linewidth=0.6)
+        axis.set_ylabel("dB below the signal")
+        axis.set_ylim(-140, 5)
+        axis.set_title(f"{len(values)} samples, {cycles} cycles "
+                       f"({cycles * model_figures.CONVERSION_RATE / len(values) / 1e3:.2f} kHz), SNDR {sndr:.1f} dB",
+                       fontsize=9)
+        axis.grid(alpha=0.3)
+    axes[1].set_xlabel("frequency (fraction of the sample rate)")
     figure.tight_layout()
     figure.savefig(out, dpi=110)
     plt.close(figure)
@@ -102,7 +111,7 @@ def plot_spectrum(run, out):
 def plot_agreement(run, out):
     folder = model_folder(run)
     transistor, model = model_log_codes((folder / "command.log").read_text())
-    inputs = [float(value) for value in (folder / "model" / "quiet" / "inputs.txt").read_text().split()][:len(model)]
+    inputs = input_levels(folder / "model" / "quiet" / "inputs.txt")[:len(model)]
     figure, (codes, difference) = plt.subplots(1, 2, figsize=(8, 3.2))
     codes.plot(inputs, transistor, "o", label="transistors")
     codes.plot(inputs, model, "x", label="model")

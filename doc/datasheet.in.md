@@ -78,7 +78,7 @@ The model's figures come from its parameters of the same run at typical.
 
 ![DNL and INL of the model after calibration](model_linearity.png)
 
-![Spectrum of the model at -0.5 dB of its span](model_spectrum.png)
+![Spectra of the model at -0.5 dB of its span, at 4.70 kHz and 20.03 kHz](model_spectrum.png)
 
 ![Transistor codes against the model on the four DC inputs](model_agreement.png)
 
