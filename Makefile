@@ -68,10 +68,12 @@ rtl-synth:
 	@echo "rtl-synth: no latches"
 
 # split capacitor array layout, and its picture for the documents
+# The script also writes the drawn bridge's side beside the layout, which the calibration bench reads.
 CDAC_GDS := build/gds/cdac.gds
+CDAC_BRIDGE := build/gds/cdac_bridge.spice
 
-$(CDAC_GDS): layout/cdac.py
-	$(PYTHON_EXE) layout/cdac.py $@
+$(CDAC_GDS) $(CDAC_BRIDGE) &: layout/cdac.py
+	$(PYTHON_EXE) layout/cdac.py $(CDAC_GDS)
 
 .PHONY: cdac-picture
 cdac-picture: $(CDAC_GDS)
@@ -95,20 +97,63 @@ measure-test:
 
 # main job: the whole converter at typical, printing its codes
 .PHONY: run
-run: cosim
+run: cosim $(CDAC_GDS)
 	signoff sim signoff/adc.toml convert --corner typical --out build/run
 	@cat build/run/spec/convert/typical/post.log
 
-# every test, then the sign-off of each configuration
+# every test, then the sign-off of both configurations side by side
+# Each configuration writes its own log under build/check, which is printed once both have ended. Either one
+# failing fails the target.
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 .PHONY: check
-check: measure-test rtl-test rtl-synth cosim cosim-smoke $(CDAC_GDS)
-	@for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
-	    echo "== signoff run $$config"; \
-	    start=$$(date +%s); \
-	    signoff run $$config || status=$$?; \
-	    echo "== $$config took $$(( $$(date +%s) - start )) s"; \
-	    if [ -n "$${status:-}" ]; then exit $$status; fi; \
-	done
+check: measure-test rtl-test rtl-synth cosim cosim-smoke $(CDAC_GDS) $(CDAC_BRIDGE)
+	@mkdir -p build/check
+	@pids=""; \
+	for config in $(SIGNOFF_CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    echo "== signoff run $$config, log in build/check/$$name.log"; \
+	    python3 scripts/cpu_time.py "signoff run $$config" --log build/check/$$name.log -- signoff run $$config & \
+	    pids="$$pids $$!"; \
+	done; \
+	failed=0; \
+	for pid in $$pids; do wait $$pid || failed=1; done; \
+	for config in $(SIGNOFF_CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    echo "== log of signoff run $$config"; \
+	    cat build/check/$$name.log; \
+	done; \
+	for config in $(SIGNOFF_CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    tail -n 2 build/check/$$name.log | sed "s|^|== $$name: |"; \
+	done; \
+	if [ $$failed = 1 ]; then echo "check: FAILED, a configuration did not pass or stay open"; exit 1; fi
+
+# checks of the ripple bench kept out of CI, each recording its result even when it fails
+# ripple-zero runs the bench with no ripple, which must read no code shift. ripple-mismatch runs the whole
+# converter with 30 mV of ripple on mismatch samples 1 and 2, the fewest that the sign-off takes, so that the
+# comparator and the array are not symmetric.
+.PHONY: ripple-zero ripple-mismatch
+ripple-zero: cosim $(CDAC_GDS)
+	@mkdir -p build/ripple-zero
+	@echo "ripple-zero: ripple bench at typical with no ripple, result in build/ripple-zero/result.txt"
+	@signoff sim checks/ripple_zero.toml ripple --corner typical --out build/ripple-zero/run \
+	    > build/ripple-zero/result.txt 2>&1 || echo "ripple-zero: ended with status $$?" >> build/ripple-zero/result.txt
+	@$(MAKE) --no-print-directory judge-ripple RESULT=build/ripple-zero/result.txt ROW=supply_ripple_zero
+
+ripple-mismatch: cosim $(CDAC_GDS)
+	@mkdir -p build/ripple-mismatch
+	@echo "ripple-mismatch: ripple bench at typical on mismatch samples 1 and 2, result in build/ripple-mismatch/result.txt"
+	@signoff sim checks/ripple_mismatch.toml ripple --corner typical --samples 2 --out build/ripple-mismatch/run \
+	    > build/ripple-mismatch/result.txt 2>&1 || echo "ripple-mismatch: ended with status $$?" >> build/ripple-mismatch/result.txt
+	@$(MAKE) --no-print-directory judge-ripple RESULT=build/ripple-mismatch/result.txt ROW=supply_ripple_mismatch
+
+.PHONY: judge-ripple
+judge-ripple:
+	@cat $(RESULT)
+	@grep -q "^row $(ROW), met" $(RESULT) || { echo "$(ROW): FAILED, see $(RESULT)"; exit 1; }
+	@if grep -q -E "missed|ended with status" $(RESULT); then echo "$(ROW): FAILED, see $(RESULT)"; exit 1; fi
+	@echo "$(ROW): met"
 
 # block benches at the crossing corners, outside CI; make -j3 crossings runs three at once
 CROSSING_BENCHES := sampler_hold sampler_droop sampler_settle comparator_decision comparator cdac_lsb_range drivers_settle array
@@ -128,6 +173,8 @@ crossings: crossing-runs
 	@echo "crossings: every row met"
 
 crossing-runs: $(CROSSING_RUNS)
+
+$(CROSSING_RUNS): $(CDAC_GDS)
 
 # Each run records its own result, so one failure does not stop the others.
 build/crossings/%/result.txt: FORCE

@@ -66,6 +66,10 @@ def main():
 
     shift = measure.spread_code_shift(quiet, disturbed, OFFSETS)
     print(f"code_shift_lsb = {abs(shift):.4f}")
+
+    # The mean code without ripple places the transition to 1/6 LSB, which shows mismatch acting on a sample even
+    # where its shift reads zero.
+    print(f"quiet_mean_code = {sum(code for _, code in quiet) / OFFSETS:.4f}")
     return 0
 
 

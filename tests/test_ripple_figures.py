@@ -86,6 +86,14 @@ def test_each_code_printed_with_its_input_and_phase(tmp_path):
     assert steps == pytest.approx([1 / 6] * 5, abs=0.01)
 
 
+def test_quiet_mean_code_places_the_transition(tmp_path):
+    # two of the six inputs lie below a transition 0.4 LSB up, none below one 0.02 LSB up
+    write_record(tmp_path, 0.25, 0.4)
+    assert "quiet_mean_code = 511.6667" in run_script(tmp_path).stdout
+    write_record(tmp_path, -0.5, 0.02)
+    assert "quiet_mean_code = 512.0000" in run_script(tmp_path).stdout
+
+
 def test_zero_amplitude_reads_exactly_zero(tmp_path):
     write_record(tmp_path, 0, 0.4, ripple=0)
     result = run_script(tmp_path, "0")
