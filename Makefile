@@ -141,10 +141,12 @@ ripple-zero: cosim $(CDAC_GDS)
 	    > build/ripple-zero/result.txt 2>&1 || echo "ripple-zero: ended with status $$?" >> build/ripple-zero/result.txt
 	@$(MAKE) --no-print-directory judge-ripple RESULT=build/ripple-zero/result.txt ROW=supply_ripple_zero
 
+RIPPLE_CORES ?= 2
+
 ripple-mismatch: cosim $(CDAC_GDS)
 	@mkdir -p build/ripple-mismatch
 	@echo "ripple-mismatch: ripple bench at typical on mismatch samples 1 and 2, result in build/ripple-mismatch/result.txt"
-	@signoff sim checks/ripple_mismatch.toml ripple --corner typical --samples 2 --out build/ripple-mismatch/run \
+	@signoff sim checks/ripple_mismatch.toml ripple --corner typical --samples 2 -j $(RIPPLE_CORES) --out build/ripple-mismatch/run \
 	    > build/ripple-mismatch/result.txt 2>&1 || echo "ripple-mismatch: ended with status $$?" >> build/ripple-mismatch/result.txt
 	@$(MAKE) --no-print-directory judge-ripple RESULT=build/ripple-mismatch/result.txt ROW=supply_ripple_mismatch
 

@@ -27,7 +27,7 @@ xskew_load_n xdut.xcdac.lsbn 0 cap_cmim w={cdac_bridge_side*sqrt(max(-15*bridge_
 .csparam offset_v = {offset_mv * 1m}
 
 * start from zero with every source ramping up, because the controller's outputs are unknown at the operating point
-.tran 20n {tcal + 0.5 * tclk} 0 10n uic
+.tran 20n {tcal + 0.5 * tclk} 0 50n uic
 .save v(rst_n) v(cal_done) v(cmp) v(c_rst_hi) v(c_rst_lo) v(c_nhold) v(trim3) v(trim2) v(trim1) v(trim0)
 + v(xdut.topp) v(xdut.topn) v(xdut.xcdac.lsbp) v(xdut.xcdac.lsbn)
 

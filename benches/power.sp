@@ -16,7 +16,7 @@ vinn vinn_s 0 {vcm - 0.1}
 .csparam reset_end = {2 * tclk}
 
 * start from zero with every source ramping up, because the controller's outputs are unknown at the operating point
-.tran 20n {tcal + 48.5 * tclk} 0 10n uic
+.tran 20n {tcal + 48.5 * tclk} 0 50n uic
 .save i(vdd) i(vrefp) i(vrefn) i(vvcm) v(vdd_s) v(vrefp_s) v(vrefn_s) v(vcm_s) v(xdut.outp) v(xdut.outn)
 
 .control

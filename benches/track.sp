@@ -12,7 +12,7 @@ vinp vinp_s 0 sin({vcm} {vpeak / 2} {fin})
 vinn vinn_s 0 sin({vcm} {-vpeak / 2} {fin})
 
 * start from zero with every source ramping up, because the controller's outputs are unknown at the operating point
-.tran 20n {tcal + 156.5 * tclk} 0 10n uic
+.tran 20n {tcal + 156.5 * tclk} 0 50n uic
 .save v(cal_done) v(valid) v(data9) v(data8) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2)
 + v(data1) v(data0) v(vinp_s) v(vinn_s)
 
