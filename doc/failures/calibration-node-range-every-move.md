@@ -14,7 +14,9 @@ and the differential moves of groups 4, 3, 2 and 0. Both rows are then missed at
 
 The highest level is lsbp in polarity A at trim code 0 with every move up, and the lowest is lsbp in polarity B at
 trim code 0 with every move down. At code 15 the same cases read 1.0031 V and 0.1971 V. The figures come from
-`signoff sim signoff/adc.toml cdac_lsb_range --corner CORNER` on the extracted array, run on 2026-12-25.
+`signoff sim signoff/adc.toml cdac_lsb_range --corner CORNER` on the extracted array, run on 2026-12-25. At the
+crossing corners (`signoff sim crossings/adc.toml cdac_lsb_range --corner CORNER`, the same day) the rows read
+0.1952 to 0.1958 V and 1.0039 to 1.0049 V, missed at all five.
 
 ## Cause
 Group 1 moves on the p side only during the calibration, so its whole 0.4 V step lands on lsbp without the
