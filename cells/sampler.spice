@@ -1,9 +1,39 @@
-* T-switch sampler
+* T-switch sampler with bootstrapped series switches
 
 * transmission gate, on while en = 1
 .subckt sampler_tg a b en en_b vdd vss wn=1u wp=1u lp=0.13u
 xn a en b vss sg13_lv_nmos w={wn} l=0.13u ng=1 as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
 xp a en_b b vdd sg13_lv_pmos w={wp} l={lp} ng=1 as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
+.ends
+
+* bootstrapped NMOS switch from a (driven side) to b, on while en = 1
+* In tracking the capacitor holds the gate at a + vdd, so the on-resistance does not follow the signal. Every
+* device sees at most vdd between gate, drain and source. An operating point solved in tracking leaves the
+* boosted pair near vdd, held by the leakage of xcharge and xcascode, until the first hold charges the capacitor,
+* and the weak PMOS beside the switch carries a and b until then.
+.subckt sampler_boot a b en en_b vdd vss wsw=1u lsw=0.13u
+xsw a gate b vss sg13_lv_nmos w={wsw} l={lsw} ng=1 as={wsw*0.34u} ad={wsw*0.34u} ps={2*(wsw+0.34u)} pd={2*(wsw+0.34u)}
+xdc a en_b b vdd sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; weak, gives the operating point a path before the first boost
+
+* bootstrap capacitor, charged to vdd in hold
+xcboot boost bottom cap_cmim w=7u l=7u ; 75 fF against about 10 fF on the boosted pair keeps the gate above vdd at the lowest input
+xbleed bottom boost boost boost sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; off, a DC path across the capacitor for the operating point
+xcharge vdd gate boost boost sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; long, its leakage in tracking follows a
+xbottom bottom en_b vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; weak, so the bottom falls after the gate and never pulls on a
+
+* tracking: the capacitor between a and the gate
+xtop gate pgate boost boost sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xfollow a gate bottom vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xfollow_n a en bottom vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; with xfollow_p, a DC path for the bottom in tracking
+xfollow_p a en_b bottom vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; with xfollow_n, a DC path for the bottom in tracking
+xpgate_up pgate en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xpgate_start pgate en bottom vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; starts tracking while the bottom is at vss
+xpgate_keep pgate gate bottom vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; boosted gate, passes the bottom up to vdd
+
+* gate pull-down, cascoded so no device sees the boosted gate across more than vdd
+xcascode gate vdd middle vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; long, its leakage in tracking follows a
+xdischarge middle en_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; sets the turn-off edge
+xmiddle_up middle en_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; holds the cascode node at vdd in tracking
 .ends
 
 * logic inverter
@@ -27,23 +57,23 @@ xinv_inner s_inner_b s_inner vdd vss sampler_inv
 
 * outer gate enable, s_outer and s_inner delayed
 * The inner gate alone sets the sampling instant, and the outer gate and the tie move only after the delay,
-* so the tie never pulls the midpoint while the inner gate closes. This needs s_outer to fall no more than the
-* delay ahead of s_inner, as it does when the controller moves both on one edge.
+* so the tie never pulls the midpoint while the inner gate closes. The delay covers the inner bootstrap's
+* turn-off and a lead of s_outer over s_inner.
 xnand outer_off s_outer s_inner vdd vss sampler_nand
-xdelay1 delay_on outer_off vdd vss sampler_inv l=1u ; long channels give 0.48 to 0.94 ns of order over the corners
-xdelay2 delay_off delay_on vdd vss sampler_inv l=1u ; long channels give 0.48 to 0.94 ns of order over the corners
+xdelay1 delay_on outer_off vdd vss sampler_inv l=1u ; long channels for the order margin
+xdelay2 delay_off delay_on vdd vss sampler_inv l=1u ; long channels for the order margin
 xinv_outer outer_on delay_off vdd vss sampler_inv ; minimum, sharp edges on the outer and tie gates
 xinv_outer_b outer_on_b outer_on vdd vss sampler_inv ; minimum, sharp edges on the outer and tie gates
 
 * p side
-xouterp vinp midp outer_on outer_on_b vdd vss sampler_tg wn=1u wp=1u ; 80 kOhm at worst near 0.55 V in slow_cold
+xouterp vinp midp outer_on outer_on_b vdd vss sampler_boot wsw=1u
 xtiep midp vcm outer_on_b outer_on vdd vss sampler_tg wn=0.5u wp=1u ; holds the midpoint against the outer gate's leakage
-xinnerp midp topp s_inner s_inner_b vdd vss sampler_tg wn=0.6u wp=0.6u lp=0.5u ; long p device cuts leakage at 1.08 V, narrow gate halves the hold step, 112 kOhm worst
+xinnerp midp topp s_inner s_inner_b vdd vss sampler_boot wsw=0.5u ; narrow for the hold step and leakage, a few kOhm when boosted
 
 * n side
-xoutern vinn midn outer_on outer_on_b vdd vss sampler_tg wn=1u wp=1u ; 80 kOhm at worst near 0.55 V in slow_cold
+xoutern vinn midn outer_on outer_on_b vdd vss sampler_boot wsw=1u
 xtien midn vcm outer_on_b outer_on vdd vss sampler_tg wn=0.5u wp=1u ; holds the midpoint against the outer gate's leakage
-xinnern midn topn s_inner s_inner_b vdd vss sampler_tg wn=0.6u wp=0.6u lp=0.5u ; long p device cuts leakage at 1.08 V, narrow gate halves the hold step, 112 kOhm worst
+xinnern midn topn s_inner s_inner_b vdd vss sampler_boot wsw=0.5u ; narrow for the hold step and leakage, a few kOhm when boosted
 
 * estimated wire loads
 cw_topp topp vss 1f ; estimated wire load, sampler to array

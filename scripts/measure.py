@@ -184,6 +184,48 @@ def _solve3(matrix, right):
     return [system[row][3] / system[row][row] for row in range(3)]
 
 
+
+def least_squares(rows, values):
+    """Coefficients of the least-squares fit of values by the columns of rows, and the residuals."""
+    if not rows or len(rows) != len(values):
+        raise MeasureError("a fit needs one row of regressors for each value")
+    size = len(rows[0])
+    if any(len(row) != size for row in rows) or len(rows) <= size:
+        raise MeasureError(f"a fit of {size} coefficients needs more than {size} rows of equal length")
+    if any(math.isnan(x) for row in rows for x in row) or any(math.isnan(v) for v in values):
+        raise MeasureError("a fit was given a missing value")
+
+    # scale each column to unit size so the normal equations stay well conditioned
+    scales = [max(abs(row[i]) for row in rows) or 1.0 for i in range(size)]
+    scaled = [[x / s for x, s in zip(row, scales)] for row in rows]
+    normal = [[sum(row[i] * row[j] for row in scaled) for j in range(size)] for i in range(size)]
+    right = [sum(row[i] * value for row, value in zip(scaled, values)) for i in range(size)]
+    coefficients = [c / s for c, s in zip(_solve(normal, right), scales)]
+    residuals = [value - sum(c * x for c, x in zip(coefficients, row)) for row, value in zip(rows, values)]
+    return coefficients, residuals
+
+
+def _solve(matrix, right):
+    """Gaussian elimination with partial pivoting."""
+    size = len(right)
+    system = [list(row) + [value] for row, value in zip(matrix, right)]
+    for column in range(size):
+        pivot = max(range(column, size), key=lambda row: abs(system[row][column]))
+        if abs(system[pivot][column]) < 1e-12 * max(1.0, max(abs(x) for x in system[pivot][:size])):
+            raise MeasureError("the fit is singular: its regressors do not differ enough between the rows")
+        system[column], system[pivot] = system[pivot], system[column]
+        for row in range(size):
+            if row != column:
+                factor = system[row][column] / system[column][column]
+                system[row] = [a - factor * b for a, b in zip(system[row], system[column])]
+    return [system[row][size] / system[row][row] for row in range(size)]
+
+
+def falling_edges(times, values, threshold):
+    """Times at which a signal crosses the threshold going down, interpolated."""
+    return rising_edges(times, [-value for value in values], -threshold)
+
+
 CLOCK_PERIOD = 1 / 576e3
 
 

@@ -286,3 +286,38 @@ def test_calibration_span_without_cal_done_fails():
     record = {"time": [0, 1, 2], "rst_n": [0, 1.2, 1.2], "cal_done": [0, 0, 0]}
     with pytest.raises(measure.MeasureError):
         measure.calibration_span(record)
+
+
+def test_least_squares_recovers_a_plane():
+    print("fitting z = 2 x - 3 y + 0.5")
+    rows = [(x, y, 1.0) for x in range(4) for y in range(3)]
+    values = [2 * x - 3 * y + 0.5 for x, y, _ in rows]
+    coefficients, residuals = measure.least_squares(rows, values)
+    assert coefficients == pytest.approx([2.0, -3.0, 0.5])
+    assert max(abs(r) for r in residuals) < 1e-9
+
+
+def test_least_squares_leaves_an_outlier_in_the_residuals():
+    rows = [(float(x), 1.0) for x in range(10)]
+    values = [0.0] * 10
+    values[4] = 1.0
+    _, residuals = measure.least_squares(rows, values)
+    assert max(range(10), key=lambda i: abs(residuals[i])) == 4
+    assert residuals[4] > 0.8
+
+
+def test_least_squares_singular_fails():
+    rows = [(1.0, 2.0)] * 5
+    with pytest.raises(measure.MeasureError, match="singular"):
+        measure.least_squares(rows, [1.0] * 5)
+
+
+def test_least_squares_too_few_rows_fails():
+    with pytest.raises(measure.MeasureError, match="needs more"):
+        measure.least_squares([(1.0, 2.0), (2.0, 1.0)], [1.0, 2.0])
+
+
+def test_falling_edges_interpolate_and_ignore_rises():
+    times = [0, 1, 2, 3, 4]
+    values = [1.2, 0, 0, 1.2, 0]
+    assert measure.falling_edges(times, values, 0.6) == pytest.approx([0.5, 3.5])

@@ -1,6 +1,6 @@
 Sampler held step at the end of sampling
 .param vid=0
-.param tedge=1u
+.param tedge=1.5u
 .param outer_lead=0
 .csparam vsupply={vdd}
 
@@ -19,10 +19,10 @@ vinn_src vinn_s 0 {vcm-vid/2}
 rinp vinp_s vinp 1k
 rinn vinn_s vinn 1k
 
-* one controller edge ends sampling and the LSB-node reset, as in a conversion
-* outer_lead moves the s_outer edge earlier, to show how the held step depends on control skew.
-v_inner c_inner 0 pwl(0 {vdd} {tedge} {vdd} {tedge+2n} 0)
-v_outer c_outer 0 pwl(0 {vdd} {tedge-outer_lead} {vdd} {tedge-outer_lead+2n} 0)
+* one hold charges the bootstraps, then one controller edge ends sampling and the LSB-node reset
+* outer_lead moves the last s_outer edge earlier, to show how the held step depends on control skew.
+v_inner c_inner 0 pwl(0 {vdd} 0.1u {vdd} 0.102u 0 0.5u 0 0.502u {vdd} {tedge} {vdd} {tedge+2n} 0)
+v_outer c_outer 0 pwl(0 {vdd} 0.1u {vdd} 0.102u 0 0.5u 0 0.502u {vdd} {tedge-outer_lead} {vdd} {tedge-outer_lead+2n} 0)
 v_trim c_trim 0 {vdd}
 
 * controller output drivers and control wiring
@@ -49,23 +49,26 @@ xb_outn bufn outn vdd 0 sg13g2_buf_1
 
 .control
 set num_threads=1
-save topp topn vinp vinn xsampler.s_inner_b xsampler.outer_on
+save topp topn vinp vinn s_inner xsampler.xinnerp.gate xsampler.xinnern.gate xsampler.outer_on
 let lsb = 1.5625e-3
-let tedge = 1e-6
+let tedge = 1.5e-6
+let t_from = tedge - 50e-9
 let t_in = tedge - 5e-9
 let t_held = tedge + 200e-9
 let half = vsupply/2
+let closed = vsupply/10
 
 * held step at three inputs
 let held = vector(3)
 let input = vector(3)
 let order = vector(3)
+let latency = vector(3)
 let k = 0
 foreach vin -0.68 0 0.68
   alterparam vid = $vin
   reset
   echo running the sampling edge at $vin V differential
-  tran 2n 1.25u 0 2n
+  tran 2n 1.75u 0 2n
   let in_p = -10
   let in_n = -10
   let held_p = -10
@@ -86,23 +89,37 @@ foreach vin -0.68 0 0.68
   set step_lsb = "$&step_lsb"
   echo held step at $vin V is $step_mv mV or $step_lsb LSB
 
-  * time from the inner gate's last control edge to the first control edge of the tie
-  let inner_off = -1
+  * time from the inner gates' close to the first control edge of the tie
+  * A boosted gate below a tenth of vdd is below every terminal of its switch, so that switch is closed.
+  let inner_start = -1
+  let inner_p = -1
+  let inner_n = -1
   let tie_on = -1
-  meas tran inner_off when v(xsampler.s_inner_b)=$&half rise=1 > /dev/null
-  meas tran tie_on when v(xsampler.outer_on)=$&half fall=1 > /dev/null
-  if inner_off < 0 or tie_on < 0
+  meas tran inner_start when v(s_inner)=$&half fall=1 from=$&t_from > /dev/null
+  meas tran inner_p when v(xsampler.xinnerp.gate)=$&closed fall=1 from=$&t_from > /dev/null
+  meas tran inner_n when v(xsampler.xinnern.gate)=$&closed fall=1 from=$&t_from > /dev/null
+  meas tran tie_on when v(xsampler.outer_on)=$&half fall=1 from=$&t_from > /dev/null
+  if inner_start < 0 or inner_p < 0 or inner_n < 0 or tie_on < 0
     echo error: gate edges not found at $vin V
     quit 1
   end
+  let inner_off = inner_p
+  if inner_n > inner_p
+    let inner_off = inner_n
+  end
   let order[k] = 1e9*(tie_on - inner_off)
+  let latency[k] = 1e9*(inner_off - inner_start)
+  set order_ns = "$&order[$&k]"
+  set latency_ns = "$&latency[$&k]"
+  echo inner gates close $latency_ns ns after s_inner falls, and the tie moves $order_ns ns later
   let k = k + 1
 end
 
 * sampling gain and the worst gate order
 let hold_gain = (held[2] - held[0])/(input[2] - input[0])
 let gate_order_ns = minimum(order)
-print hold_gain gate_order_ns
+let inner_latency_ns = maximum(latency)
+print hold_gain gate_order_ns inner_latency_ns
 .endc
 
 .end
