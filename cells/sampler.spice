@@ -13,13 +13,15 @@ xp a en_b b vdd sg13_lv_pmos w={wp} l={lp} ng=1 as={wp*0.34u} ad={wp*0.34u} ps={
 * and the weak PMOS beside the switch carries a and b until then.
 .subckt sampler_boot a b en en_b vdd vss wsw=1u lsw=0.13u
 xsw a gate b vss sg13_lv_nmos w={wsw} l={lsw} ng=1 as={wsw*0.34u} ad={wsw*0.34u} ps={2*(wsw+0.34u)} pd={2*(wsw+0.34u)}
-xdc a en_b b vdd sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; weak, gives the operating point a path before the first boost
+xdc a en_b b vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum, so its charge barely reaches b, gives the operating point a path before the first boost
 
 * bootstrap capacitor, charged to vdd in hold
 xcboot boost bottom cap_cmim w=7u l=7u ; 75 fF against about 10 fF on the boosted pair keeps the gate above vdd at the lowest input
 xbleed bottom boost boost boost sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; off, a DC path across the capacitor for the operating point
 xcharge vdd gate boost boost sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; long, its leakage in tracking follows a
-xbottom bottom en_b vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; weak, so the bottom falls after the gate and never pulls on a
+xlate1 en_late_b en_b vdd vss sampler_inv
+xlate2 en_late en_late_b vdd vss sampler_inv
+xbottom bottom en_late vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; after the gate has fallen to the bottom, so it never pulls on a
 
 * tracking: the capacitor between a and the gate
 xtop gate pgate boost boost sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -28,12 +30,15 @@ xfollow_n a en bottom vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p 
 xfollow_p a en_b bottom vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; with xfollow_n, a DC path for the bottom in tracking
 xpgate_up pgate en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xpgate_start pgate en bottom vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; starts tracking while the bottom is at vss
+xpgate_high pgate en_b bottom vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; passes a high bottom before the first boost
 xpgate_keep pgate gate bottom vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; boosted gate, passes the bottom up to vdd
 
-* gate pull-down, cascoded so no device sees the boosted gate across more than vdd
+* gate pull-down to the bottom, cascoded
+* The gate falls to the bottom plate first, which still sits at a, so no device sees more than vdd while
+* the capacitor is still charged. xbottom then takes the bottom and the gate to vss.
 xcascode gate vdd middle vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; long, its leakage in tracking follows a
-xdischarge middle en_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; sets the turn-off edge
-xmiddle_up middle en_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; holds the cascode node at vdd in tracking
+xdischarge middle en_b bottom vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; sets the turn-off edge
+xmiddle_up middle en_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; lifts the cascode node ahead of the boosted gate
 .ends
 
 * logic inverter
@@ -60,8 +65,8 @@ xinv_inner s_inner_b s_inner vdd vss sampler_inv
 * so the tie never pulls the midpoint while the inner gate closes. The delay covers the inner bootstrap's
 * turn-off and a lead of s_outer over s_inner.
 xnand outer_off s_outer s_inner vdd vss sampler_nand
-xdelay1 delay_on outer_off vdd vss sampler_inv l=1u ; long channels for the order margin
-xdelay2 delay_off delay_on vdd vss sampler_inv l=1u ; long channels for the order margin
+xdelay1 delay_on outer_off vdd vss sampler_inv l=2u ; long channels, the order covers the bootstrap and a lead of s_outer
+xdelay2 delay_off delay_on vdd vss sampler_inv l=2u ; long channels, the order covers the bootstrap and a lead of s_outer
 xinv_outer outer_on delay_off vdd vss sampler_inv ; minimum, sharp edges on the outer and tie gates
 xinv_outer_b outer_on_b outer_on vdd vss sampler_inv ; minimum, sharp edges on the outer and tie gates
 

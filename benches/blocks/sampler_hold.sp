@@ -107,10 +107,12 @@ foreach vin -0.68 0 0.68
   if inner_n > inner_p
     let inner_off = inner_n
   end
-  let order[k] = 1e9*(tie_on - inner_off)
-  let latency[k] = 1e9*(inner_off - inner_start)
-  set order_ns = "$&order[$&k]"
-  set latency_ns = "$&latency[$&k]"
+  let order_now = 1e9*(tie_on - inner_off)
+  let latency_now = 1e9*(inner_off - inner_start)
+  let order[k] = order_now
+  let latency[k] = latency_now
+  set order_ns = "$&order_now"
+  set latency_ns = "$&latency_now"
   echo inner gates close $latency_ns ns after s_inner falls, and the tie moves $order_ns ns later
   let k = k + 1
 end
