@@ -9,36 +9,47 @@ xp a en_b b vdd sg13_lv_pmos w={wp} l={lp} ng=1 as={wp*0.34u} ad={wp*0.34u} ps={
 * bootstrapped NMOS switch from a (driven side) to b, on while en = 1
 * In tracking the capacitor holds the gate at a + vdd, so the on-resistance does not follow the signal. Every
 * device sees at most vdd between gate, drain and source. An operating point solved in tracking leaves the
-* boosted pair near vdd, held by the leakage of xcharge and xcascode, until the first hold charges the capacitor,
-* and the weak PMOS beside the switch carries a and b until then.
-.subckt sampler_boot a b en en_b vdd vss wsw=1u lsw=0.13u
-xsw a gate b vss sg13_lv_nmos w={wsw} l={lsw} ng=1 as={wsw*0.34u} ad={wsw*0.34u} ps={2*(wsw+0.34u)} pd={2*(wsw+0.34u)}
+* boosted pair near vdd, held by xcharge and xbleed, until the first hold charges the capacitor, and the weak
+* PMOS beside the switch carries a and b until then.
+.subckt sampler_boot a b en en_b vdd vss wsw=1u
+xsw a gate b vss sg13_lv_nmos w={wsw} l=0.13u ng=1 as={wsw*0.34u} ad={wsw*0.34u} ps={2*(wsw+0.34u)} pd={2*(wsw+0.34u)}
 xdc a en_b b vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum, so its charge barely reaches b, gives the operating point a path before the first boost
 
 * bootstrap capacitor, charged to vdd in hold
 xcboot boost bottom cap_cmim w=7u l=7u ; 75 fF against about 10 fF on the boosted pair keeps the gate above vdd at the lowest input
 xbleed bottom boost boost boost sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; off, a DC path across the capacitor for the operating point
 xcharge vdd gate boost boost sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; long, its leakage in tracking follows a
-xlate1 en_late_b en_b vdd vss sampler_inv
-xlate2 en_late en_late_b vdd vss sampler_inv
-xbottom bottom en_late vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; after the gate has fallen to the bottom, so it never pulls on a
 
-* tracking: the capacitor between a and the gate
+* bottom plate follows a in tracking
+* A transmission gate on en, not a boosted device, so the bottom leaves a at the edge and the bootstrap's
+* charge never returns through a to the sampled node.
+xfollow_n a en bottom vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xfollow_p a en_b bottom vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xbottom bottom en_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; brings the boosted pair down to vdd first
+
+* tracking: the capacitor between bottom and the gate
 xtop gate pgate boost boost sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xfollow a gate bottom vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xfollow_n a en bottom vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; with xfollow_p, a DC path for the bottom in tracking
-xfollow_p a en_b bottom vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; with xfollow_n, a DC path for the bottom in tracking
 xpgate_up pgate en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xpgate_start pgate en bottom vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; starts tracking while the bottom is at vss
 xpgate_high pgate en_b bottom vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; passes a high bottom before the first boost
 xpgate_keep pgate gate bottom vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; boosted gate, passes the bottom up to vdd
 
-* gate pull-down to the bottom, cascoded
-* The gate falls to the bottom plate first, which still sits at a, so no device sees more than vdd while
-* the capacitor is still charged. xbottom then takes the bottom and the gate to vss.
+* gate pull-down, after the bottom and cascoded
+* The gate falls only once the bottom is at vss and the capacitor holds no more than vdd, and it stops
+* pulling at once when tracking starts.
+xlate1 en_late_b en_b vdd vss sampler_inv
+xoff discharge en en_late_b vdd vss sampler_nor
 xcascode gate vdd middle vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; long, its leakage in tracking follows a
-xdischarge middle en_b bottom vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; sets the turn-off edge
-xmiddle_up middle en_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; lifts the cascode node ahead of the boosted gate
+xdischarge middle discharge vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; sets the sampling edge
+xmiddle_up middle discharge vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; lifts the cascode node ahead of the boosted gate
+.ends
+
+* two-input NOR
+.subckt sampler_nor out a b vdd vss
+xna out a vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum logic
+xnb out b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum logic
+xpa mid a vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u ; series stack, twice the inverter's width
+xpb out b mid vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u ; series stack, twice the inverter's width
 .ends
 
 * logic inverter
