@@ -13,7 +13,8 @@ xp a en_b b vdd sg13_lv_pmos w={wp} l={lp} ng=1 as={wp*0.34u} ad={wp*0.34u} ps={
 * PMOS beside the switch carries a and b until then.
 .subckt sampler_boot a b en en_b vdd vss wsw=1u
 xsw a gate b vss sg13_lv_nmos w={wsw} l=0.13u ng=1 as={wsw*0.34u} ad={wsw*0.34u} ps={2*(wsw+0.34u)} pd={2*(wsw+0.34u)}
-xdc a en_b b vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum, so its charge barely reaches b, gives the operating point a path before the first boost
+xdc_a a en_b dc_mid vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; stacked minimum devices for little charge and leakage, the operating point's path before the first boost
+xdc_b dc_mid en_b b vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; stacked minimum devices for little charge and leakage, the operating point's path before the first boost
 
 * bootstrap capacitor, charged to vdd in hold
 xcboot boost bottom cap_cmim w=7u l=7u ; 75 fF against about 10 fF on the boosted pair keeps the gate above vdd at the lowest input

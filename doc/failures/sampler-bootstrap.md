@@ -1,0 +1,44 @@
+# Sampler tracking and the bootstrapped switches
+
+## What failed
+The sampler of two CMOS transmission gates in series had no row on tracking. A full-scale differential sine at
+21.6 kHz, sampled on 16 coherent phases (`benches/blocks/sampler_track.sp`), left a worst held error of
+2.50 LSB after the best-fit gain, delay and offset at slow_cold, with a delay of 63.5 ns that fell by 131.5 ns/V^2
+with the differential input squared, and 0.126 LSB at fast_hot. Both gates peak in resistance near mid-rail at
+1.08 V, so the tracking delay on the 0.51 pF plate follows the signal.
+
+The sampler now bootstraps both series switches. Every attempt below ran through
+`signoff sim signoff/adc.toml BENCH --corner CORNER` on 2026-12-25, the first row on a copy of the
+configuration that named the previous cell.
+
+| Attempt | Cell | Bench and corner | Result |
+|---|---|---|---|
+| 0 | two transmission gates | sampler_track slow_cold, fast_hot | error 2.50 LSB, 0.126 LSB |
+| 1 | both switches bootstrapped, boosted pair with no DC path in tracking | sampler_track slow_cold | operating point failed: gmin and source stepping failed, transient operating point stopped with "timestep too small" |
+| 2 | weak p device beside each switch (0.15 um / 2 um), bottom plate on a gate of en, 1 um off p device across the 38 fF capacitor | sampler_track slow_cold, fast_hot | 0.095 LSB, 0.290 LSB |
+| 3 | 75 fF capacitor, charging device 0.15 um / 1 um, cascode 0.5 um long | sampler_track slow_cold, typical, fast_hot; sampler_settle fast_hot | 0.090, 0.143, 0.207 LSB; 1.51 V across xpgate_up and 1.50 V from gate to source of xcharge |
+| 4 | gate discharged into the bottom plate, bottom pulled down after two inverters, delay inverters 2 um long | sampler_hold slow_cold, fast_hot; sampler_track slow_cold, typical, fast_hot | order 1.67 and 1.53 ns; 0.612, 0.294, 0.263 LSB |
+| 5 | the p device beside each switch 0.15 um / 0.13 um | sampler_track fast_hot, slow_cold | 0.070 LSB, 0.612 LSB |
+| 6 | bottom plate follows a through a gate on en only, bottom pulled down first, gate discharged after it through a NOR of en and its delayed copy | sampler_track slow_cold, typical, fast_hot | 0.024, see the results table, 0.040 LSB |
+
+## Causes
+- Attempt 1: in tracking the capacitor is open at DC, so the boosted gate and the capacitor's top had only
+  subthreshold paths at ss and 0 C, and the NMOS-only switches left a mid-rail top plate with none.
+- Attempt 2: the boosted gate of the switch at 0.98 V fell from 1.93 to 1.85 V in 1.8 us at fast_hot while the
+  one at 0.22 V held. The short charging device and cascode leak more as the input rises, and with a 38 fF
+  capacitor the boost stayed below vdd for low inputs, so the charging device fed only that side.
+- Attempt 3: the gate was pulled to vss while the capacitor still held the input plus vdd, so the charging
+  device and the p device between capacitor and gate saw 1.5 V, and the bottom plate was dragged to -0.19 V.
+- Attempt 4: the boosted pair's own charge went through the bottom plate and the boosted follower into the
+  midpoint while the inner switch was still on. How much went depended on whether the p device from capacitor
+  to gate was still on, which changed near 0.7 V, so the held step had a cubic of -0.0072 V/V^3 at slow_cold.
+  The held values just before the edge fitted the input within 0.007 LSB.
+- Attempt 5: the 0.15 um / 2 um p device beside the inner switch opens with the edge and leaves its channel
+  charge, which starts only above its threshold, on the top plate.
+
+## Fix
+The bottom plate follows the driven side only through a transmission gate on en, which opens with the edge, so
+no charge of the bootstrap returns to the sampled node. The bottom is then pulled to vss, which brings the boosted
+pair down to vdd, and only then is the gate discharged through the cascode, by a NOR of en and a copy delayed by
+two inverters, so the pull-down stops at once when tracking starts. The p device beside each switch is minimum,
+the capacitor is 75 fF, and an off 1 um p device across it gives the operating point a path.
