@@ -9,28 +9,28 @@ xp a en_b b vdd sg13_lv_pmos w={wp} l={lp} ng=1 as={wp*0.34u} ad={wp*0.34u} ps={
 * bootstrapped NMOS switch from a (driven side) to b, on while en = 1
 * In tracking the capacitor holds the gate at a + vdd, so the on-resistance does not follow the signal. Every
 * device sees at most vdd between gate, drain and source. An operating point solved in tracking leaves the
-* boosted pair near vdd, held by xcharge and xbleed, until the first hold charges the capacitor, and the weak
-* PMOS beside the switch carries a and b until then.
+* boosted pair near vdd, held by xcharge and the two off p devices, until the first hold charges the capacitor, and the weak
+* p device beside the switch carries a and b until then.
 .subckt sampler_boot a b en en_b vdd vss wsw=1u
-xsw a gate b vss sg13_lv_nmos w={wsw} l=0.13u ng=1 as={wsw*0.34u} ad={wsw*0.34u} ps={2*(wsw+0.34u)} pd={2*(wsw+0.34u)}
-xdc_a a en_b dc_mid vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; stacked minimum devices for little charge and leakage, the operating point's path before the first boost
-xdc_b dc_mid en_b b vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; stacked minimum devices for little charge and leakage, the operating point's path before the first boost
+xsw a gate b vss sg13_lv_nmos w={wsw} l=0.13u ng=1 as={wsw*0.34u} ad={wsw*0.34u} ps={2*(wsw+0.34u)} pd={2*(wsw+0.34u)} ; width from the instance
+xdc a en_b b vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; long for the hold leakage at 1.08 V, the operating point's path before the first boost
 
 * bootstrap capacitor, charged to vdd in hold
 xcboot boost bottom cap_cmim w=7u l=7u ; 75 fF against about 10 fF on the boosted pair keeps the gate above vdd at the lowest input
 xbleed bottom boost boost boost sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; off, a DC path across the capacitor for the operating point
+xgate_bleed gate boost boost boost sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; off, a DC path for the gate before the first boost
 xcharge vdd gate boost boost sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; long, its leakage in tracking follows a
 
 * bottom plate follows a in tracking
 * A transmission gate on en, not a boosted device, so the bottom leaves a at the edge and the bootstrap's
 * charge never returns through a to the sampled node.
-xfollow_n a en bottom vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xfollow_p a en_b bottom vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xfollow_n a en bottom vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; the bottom settles within ns, so small
+xfollow_p a en_b bottom vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; the bottom settles within ns, so small
 xbottom bottom en_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; brings the boosted pair down to vdd first
 
 * tracking: the capacitor between bottom and the gate
-xtop gate pgate boost boost sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xpgate_up pgate en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xtop gate pgate boost boost sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; charges only a few fF of gates
+xpgate_up pgate en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum logic
 xpgate_start pgate en bottom vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; starts tracking while the bottom is at vss
 xpgate_high pgate en_b bottom vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; passes a high bottom before the first boost
 xpgate_keep pgate gate bottom vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; boosted gate, passes the bottom up to vdd
@@ -83,12 +83,12 @@ xinv_outer outer_on delay_off vdd vss sampler_inv ; minimum, sharp edges on the 
 xinv_outer_b outer_on_b outer_on vdd vss sampler_inv ; minimum, sharp edges on the outer and tie gates
 
 * p side
-xouterp vinp midp outer_on outer_on_b vdd vss sampler_boot wsw=1u
+xouterp vinp midp outer_on outer_on_b vdd vss sampler_boot wsw=1u ; a few kOhm when boosted, twice the inner
 xtiep midp vcm outer_on_b outer_on vdd vss sampler_tg wn=0.5u wp=1u ; holds the midpoint against the outer gate's leakage
 xinnerp midp topp s_inner s_inner_b vdd vss sampler_boot wsw=0.5u ; narrow for the hold step and leakage, a few kOhm when boosted
 
 * n side
-xoutern vinn midn outer_on outer_on_b vdd vss sampler_boot wsw=1u
+xoutern vinn midn outer_on outer_on_b vdd vss sampler_boot wsw=1u ; a few kOhm when boosted, twice the inner
 xtien midn vcm outer_on_b outer_on vdd vss sampler_tg wn=0.5u wp=1u ; holds the midpoint against the outer gate's leakage
 xinnern midn topn s_inner s_inner_b vdd vss sampler_boot wsw=0.5u ; narrow for the hold step and leakage, a few kOhm when boosted
 

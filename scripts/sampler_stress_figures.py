@@ -17,7 +17,7 @@ GROUND = "0"
 NAMES = ["vdd", "vinp", "vinn", "topp", "topn", "s_inner",
          "xsampler.midp", "xsampler.midn", "xsampler.s_inner_b", "xsampler.outer_on", "xsampler.outer_on_b"]
 NAMES += [f"xsampler.{switch}.{node}" for switch in ("xouterp", "xinnerp", "xoutern", "xinnern")
-          for node in ("gate", "boost", "bottom", "pgate", "middle", "en_late_b", "discharge", "xoff.mid", "dc_mid")]
+          for node in ("gate", "boost", "bottom", "pgate", "middle", "en_late_b", "discharge", "xoff.mid")]
 TERMINALS = ("drain", "gate", "source", "bulk")
 
 

@@ -45,13 +45,13 @@ xb_outn bufn outn vdd 0 sg13g2_buf_1
 
 .control
 set num_threads=1
-save vdd vinp vinn topp topn s_inner xsampler.midp xsampler.midn xsampler.s_inner_b xsampler.outer_on xsampler.outer_on_b xsampler.xouterp.gate xsampler.xouterp.boost xsampler.xouterp.bottom xsampler.xouterp.pgate xsampler.xouterp.middle xsampler.xouterp.en_late_b xsampler.xouterp.discharge xsampler.xouterp.xoff.mid xsampler.xouterp.dc_mid xsampler.xinnerp.gate xsampler.xinnerp.boost xsampler.xinnerp.bottom xsampler.xinnerp.pgate xsampler.xinnerp.middle xsampler.xinnerp.en_late_b xsampler.xinnerp.discharge xsampler.xinnerp.xoff.mid xsampler.xinnerp.dc_mid xsampler.xoutern.gate xsampler.xoutern.boost xsampler.xoutern.bottom xsampler.xoutern.pgate xsampler.xoutern.middle xsampler.xoutern.en_late_b xsampler.xoutern.discharge xsampler.xoutern.xoff.mid xsampler.xoutern.dc_mid xsampler.xinnern.gate xsampler.xinnern.boost xsampler.xinnern.bottom xsampler.xinnern.pgate xsampler.xinnern.middle xsampler.xinnern.en_late_b xsampler.xinnern.discharge xsampler.xinnern.xoff.mid xsampler.xinnern.dc_mid
+save vdd vinp vinn topp topn s_inner xsampler.midp xsampler.midn xsampler.s_inner_b xsampler.outer_on xsampler.outer_on_b xsampler.xouterp.gate xsampler.xouterp.boost xsampler.xouterp.bottom xsampler.xouterp.pgate xsampler.xouterp.middle xsampler.xouterp.en_late_b xsampler.xouterp.discharge xsampler.xouterp.xoff.mid xsampler.xinnerp.gate xsampler.xinnerp.boost xsampler.xinnerp.bottom xsampler.xinnerp.pgate xsampler.xinnerp.middle xsampler.xinnerp.en_late_b xsampler.xinnerp.discharge xsampler.xinnerp.xoff.mid xsampler.xoutern.gate xsampler.xoutern.boost xsampler.xoutern.bottom xsampler.xoutern.pgate xsampler.xoutern.middle xsampler.xoutern.en_late_b xsampler.xoutern.discharge xsampler.xoutern.xoff.mid xsampler.xinnern.gate xsampler.xinnern.boost xsampler.xinnern.bottom xsampler.xinnern.pgate xsampler.xinnern.middle xsampler.xinnern.en_late_b xsampler.xinnern.discharge xsampler.xinnern.xoff.mid
 let lsb = 1.5625e-3
 let tclk = 1.7361e-6
 tran 5n 17.3u 0 5n
 
 * bootstrapped switch terminals for the stress figure
-wrdata sampler_stress.txt v(vdd) v(vinp) v(vinn) v(topp) v(topn) v(s_inner) v(xsampler.midp) v(xsampler.midn) v(xsampler.s_inner_b) v(xsampler.outer_on) v(xsampler.outer_on_b) v(xsampler.xouterp.gate) v(xsampler.xouterp.boost) v(xsampler.xouterp.bottom) v(xsampler.xouterp.pgate) v(xsampler.xouterp.middle) v(xsampler.xouterp.en_late_b) v(xsampler.xouterp.discharge) v(xsampler.xouterp.xoff.mid) v(xsampler.xouterp.dc_mid) v(xsampler.xinnerp.gate) v(xsampler.xinnerp.boost) v(xsampler.xinnerp.bottom) v(xsampler.xinnerp.pgate) v(xsampler.xinnerp.middle) v(xsampler.xinnerp.en_late_b) v(xsampler.xinnerp.discharge) v(xsampler.xinnerp.xoff.mid) v(xsampler.xinnerp.dc_mid) v(xsampler.xoutern.gate) v(xsampler.xoutern.boost) v(xsampler.xoutern.bottom) v(xsampler.xoutern.pgate) v(xsampler.xoutern.middle) v(xsampler.xoutern.en_late_b) v(xsampler.xoutern.discharge) v(xsampler.xoutern.xoff.mid) v(xsampler.xoutern.dc_mid) v(xsampler.xinnern.gate) v(xsampler.xinnern.boost) v(xsampler.xinnern.bottom) v(xsampler.xinnern.pgate) v(xsampler.xinnern.middle) v(xsampler.xinnern.en_late_b) v(xsampler.xinnern.discharge) v(xsampler.xinnern.xoff.mid) v(xsampler.xinnern.dc_mid)
+wrdata sampler_stress.txt v(vdd) v(vinp) v(vinn) v(topp) v(topn) v(s_inner) v(xsampler.midp) v(xsampler.midn) v(xsampler.s_inner_b) v(xsampler.outer_on) v(xsampler.outer_on_b) v(xsampler.xouterp.gate) v(xsampler.xouterp.boost) v(xsampler.xouterp.bottom) v(xsampler.xouterp.pgate) v(xsampler.xouterp.middle) v(xsampler.xouterp.en_late_b) v(xsampler.xouterp.discharge) v(xsampler.xouterp.xoff.mid) v(xsampler.xinnerp.gate) v(xsampler.xinnerp.boost) v(xsampler.xinnerp.bottom) v(xsampler.xinnerp.pgate) v(xsampler.xinnerp.middle) v(xsampler.xinnerp.en_late_b) v(xsampler.xinnerp.discharge) v(xsampler.xinnerp.xoff.mid) v(xsampler.xoutern.gate) v(xsampler.xoutern.boost) v(xsampler.xoutern.bottom) v(xsampler.xoutern.pgate) v(xsampler.xoutern.middle) v(xsampler.xoutern.en_late_b) v(xsampler.xoutern.discharge) v(xsampler.xoutern.xoff.mid) v(xsampler.xinnern.gate) v(xsampler.xinnern.boost) v(xsampler.xinnern.bottom) v(xsampler.xinnern.pgate) v(xsampler.xinnern.middle) v(xsampler.xinnern.en_late_b) v(xsampler.xinnern.discharge) v(xsampler.xinnern.xoff.mid)
 
 * settling error at the end of the second and third sample, each after a full-scale swap
 let t1 = 5*tclk - 10n
