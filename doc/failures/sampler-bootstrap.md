@@ -19,7 +19,10 @@ configuration that named the previous cell.
 | 3 | 75 fF capacitor, charging device 0.15 um / 1 um, cascode 0.5 um long | sampler_track slow_cold, typical, fast_hot; sampler_settle fast_hot | 0.090, 0.143, 0.207 LSB; 1.51 V across xpgate_up and 1.50 V from gate to source of xcharge |
 | 4 | gate discharged into the bottom plate, bottom pulled down after two inverters, delay inverters 2 um long | sampler_hold slow_cold, fast_hot; sampler_track slow_cold, typical, fast_hot | order 1.67 and 1.53 ns; 0.612, 0.294, 0.263 LSB |
 | 5 | the p device beside each switch 0.15 um / 0.13 um | sampler_track fast_hot, slow_cold | 0.070 LSB, 0.612 LSB |
-| 6 | bottom plate follows a through a gate on en only, bottom pulled down first, gate discharged after it through a NOR of en and its delayed copy | sampler_track slow_cold, typical, fast_hot | 0.024, see the results table, 0.040 LSB |
+| 6 | bottom plate follows a through a gate on en only, bottom pulled down first, gate discharged after it through a NOR of en and its delayed copy | sampler_track slow_cold, fast_hot; droop bench with 8 fF in place of the comparator at ff, 1.08 V, 70 C | 0.024, 0.040 LSB; droop 0.301 LSB against 0.214 LSB for the transmission gates |
+| 7 | two 0.15 um / 0.13 um p devices in series beside each switch | the same droop; sampler_settle slow_cold | 0.149 LSB; operating point failed |
+| 8 | one 0.15 um / 0.26 um p device beside each switch | the same droop; sampler_settle slow_cold | 0.268 LSB; operating point failed |
+| 9 | one 0.15 um / 0.5 um p device beside each switch, and an off 1 um p device from the capacitor's top to the gate | the same droop; sampler_settle, sampler_hold and sampler_track slow_cold | 0.126 LSB; operating points by gmin stepping; 0.024 LSB |
 
 ## Causes
 - Attempt 1: in tracking the capacitor is open at DC, so the boosted gate and the capacitor's top had only
@@ -35,10 +38,38 @@ configuration that named the previous cell.
   The held values just before the edge fitted the input within 0.007 LSB.
 - Attempt 5: the 0.15 um / 2 um p device beside the inner switch opens with the edge and leaves its channel
   charge, which starts only above its threshold, on the top plate.
+- Attempts 6 to 8: in hold the p device beside the inner switch has its gate at vdd, only 0.1 V above a plate at
+  0.98 V at 1.08 V, as in "Sampler droop at the fast corner with the low supply". At minimum length it leaked more
+  than the old 0.6 um / 0.5 um device. The series pair left its middle node without a path at a low input, and
+  the boosted gate, held only through the cascode when the input was high, left the operating point at slow_cold
+  to fail at random between small changes.
 
 ## Fix
 The bottom plate follows the driven side only through a transmission gate on en, which opens with the edge, so
 no charge of the bootstrap returns to the sampled node. The bottom is then pulled to vss, which brings the boosted
 pair down to vdd, and only then is the gate discharged through the cascode, by a NOR of en and a copy delayed by
-two inverters, so the pull-down stops at once when tracking starts. The p device beside each switch is minimum,
-the capacitor is 75 fF, and an off 1 um p device across it gives the operating point a path.
+two inverters, so the pull-down stops at once when tracking starts. The capacitor is 75 fF. Off 1 um p devices
+from the capacitor's top to its bottom and to the gate give the operating point a path, and the p device beside
+each switch is 0.15 um / 0.5 um, long for the hold leakage at 1.08 V.
+
+## Stress of the bootstrapped devices
+The row sampler_stress is still missed at fast_hot. The settling run gave 1.407 V from drain to source of the
+p device of xlate1 in the inner switches, against the 1.32 V supply (`signoff sim signoff/adc.toml
+sampler_settle --corner fast_hot`, 2026-12-25), and 1.396 V from gate to source of the inner switch itself when
+tracking starts. The first is the output of a plain inverter kicked 0.09 V below vss through its gate-drain
+overlap by a fast input edge, for well under 0.1 ns. The second is intrinsic to a boosted switch that closes
+onto a plate still holding the previous sample: the gate rises to the driven side plus about 0.85 vdd while the
+far side is still up to 0.38 V away, for the few ns that the plate takes to follow. Averaged over any 1 ns the
+worst pair is 1.324 V (a scratch analysis of the same record, not a figure of the project). In steady tracking
+and hold every pair between gate, drain and source stays within vdd. From a terminal to its bulk the worst is
+2.148 V, the boosted gate of the inner switch above the substrate, which the channel screens while the switch
+conducts.
+
+Attempts on the way, all with the same bench at fast_hot:
+
+| Cell | Worst pair |
+|---|---|
+| gate pulled to vss while the capacitor still held the input plus vdd | 1.506 V, xpgate_up drain to source (bottom plate at -0.19 V) |
+| gate discharged into the bottom plate | 1.355 V |
+| bottom pulled to vss first, gate discharged after it | 1.406 V, xlate1 drain to source |
+| the same with the 0.15 um / 0.5 um helper device | 1.407 V, xlate1 drain to source |
