@@ -158,7 +158,7 @@ judge-ripple:
 	@echo "$(ROW): met"
 
 # block benches at the crossing corners, outside CI; make -j3 crossings runs three at once
-CROSSING_BENCHES := sampler_hold sampler_droop sampler_settle comparator_decision comparator cdac_lsb_range drivers_settle array
+CROSSING_BENCHES := sampler_hold sampler_droop sampler_settle sampler_track comparator_decision comparator cdac_lsb_range drivers_settle array
 CROSSING_CORNERS := slow_hot fast_hot_low fast_cold_high slow_bcs fast_wcs
 CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),build/crossings/$(bench)/$(corner)/result.txt))
 
