@@ -1,12 +1,17 @@
-Comparator bench: input-referred noise and offset
+Comparator bench: input-referred noise, offset and offset under supply ripple
 .param vid=0
 .param vhold={vdd-0.25}
+.param tedge=50n
+.param tripple=1
+.param level_before=0
+.param level_after=0
 .csparam vsupply={vdd}
 
-* supplies
-Vdd vdd 0 {vdd}
+* supply through its package and wiring resistance, with one ripple edge at tripple
+Vsup vdd_s 0 pwl(0 {vdd+level_before} {tripple} {vdd+level_before} {tripple+5n} {vdd+level_after})
+Rdd vdd_s vdd 0.5
 Vss vss 0 0
-Vrst rst_n 0 pwl(0 0 400n 0 405n {vdd})
+Vrst rst_n 0 pwl(0 0 10n 0 15n {vdd})
 
 * top plates charged from vcm
 Vsrcp srcp 0 {vcm+vid/2}
@@ -16,9 +21,10 @@ Rsrcn srcn inn 1k
 Ctopp inp 0 0.5p
 Ctopn inn 0 0.5p
 
-* clock, evaluating in the low half of the system clock
-Vclk clksrc 0 pulse(0 {vdd} 868n 5n 5n 863.05n 1736.1n)
-Rclk clksrc clk 100
+* comparator clock from the controller through its output buffer, as in the converter
+Vclk clksrc 0 pwl(0 0 {tedge} 0 {tedge+1n} {vdd})
+Xbclk clk clksrc vdd vss sg13g2_buf_1
+Cwclk clk vss 3f
 
 * comparator under test with its loads
 Xdut inp inn clk rst_n outp outn vdd vss comparator
@@ -26,9 +32,10 @@ Xbufp bufp outp vdd vss sg13g2_buf_1
 Xbufn bufn outn vdd vss sg13g2_buf_1
 
 * noise copy frozen in integration
-* The clock is held high and the integration nodes are held half a threshold below vdd, so the input
-* pair, tail and latch sit at their integration-phase bias. The difference of the two hold currents is
-* what the integration capacitors collect, and .noise refers it to the differential input.
+* The clock and the evaluation enable are held high, so the done latch stays clear, and the integration
+* nodes are held half a threshold below vdd, so the input pair, tail and latch sit at their
+* integration-phase bias. The difference of the two hold currents is what the integration capacitors
+* collect, and .noise refers it to the differential input.
 Vddn vddn 0 {vdd}
 Vnclk nclk 0 {vdd}
 Vncm ncm 0 {vcm}
@@ -37,24 +44,28 @@ Enin ninn ncm ninp ncm -1
 Vholdp nhold xnoise.intp 0
 Vholdn nhold xnoise.intn 0
 Vhold nhold 0 {vhold}
+Vnen xnoise.en 0 {vdd}
 Bnout nout 0 V=(i(Vholdp)-i(Vholdn))
 Xnoise ninp ninn nclk vddn noutp noutn vddn vss comparator
 
 .control
 set num_threads=1
-save v(clk) v(outp) v(outn) v(xdut.latp) v(xdut.latn)
+save v(xdut.en) v(outp) v(xdut.latp) v(xdut.latn)
+let tedge = 50e-9
+let tafter = 60e-9
 
 * measure the integration time
-tran 0.2n 1.4u 0 1n
+let tstop = tedge + tafter
+tran 0.1n $&tstop 0 0.1n
 let finish = time[length(time)-1]
-if finish < 1.399e-6
+if finish < tstop - 1e-12
   echo error: transient stopped before the integration time was found
   quit 1
 end
 let tint = -1
 let tintn = -1
-meas tran tint trig v(clk) val={vsupply/2} rise=1 targ v(xdut.latp) val={0.95*vsupply} fall=1 > /dev/null
-meas tran tintn trig v(clk) val={vsupply/2} rise=1 targ v(xdut.latn) val={0.95*vsupply} fall=1 > /dev/null
+meas tran tint trig v(xdut.en) val={vsupply/2} rise=1 targ v(xdut.latp) val={0.95*vsupply} fall=1 > /dev/null
+meas tran tintn trig v(xdut.en) val={vsupply/2} rise=1 targ v(xdut.latn) val={0.95*vsupply} fall=1 > /dev/null
 if tint < 0 or tintn < 0
   echo error: integration time not found
   quit 1
@@ -67,8 +78,8 @@ echo integration window $window s
 
 * weight the input noise with the integration window
 * An integration over the window T passes noise with the weight sinc(pi f T)^2, which is a noise
-* bandwidth of 1/(2T) for white noise. T runs from the clock edge until a latch node has left vdd by 5%.
-* Vnin drives half the differential input, so its referred density is doubled.
+* bandwidth of 1/(2T) for white noise. T runs from the rise of the evaluation enable until a latch
+* node has left vdd by 5%. Vnin drives half the differential input, so its referred density is doubled.
 save all
 noise v(nout) vnin dec 20 1k 100G
 setplot noise1
@@ -78,48 +89,112 @@ let density = (2*inoise_spectrum)^2*window
 let total = integ(density)
 let noise_mv = 1e3*sqrt(total[length(total)-1])
 print noise_mv
+setplot const
+save v(outp) v(xdut.en) v(xdut.latp) v(xdut.latn)
 
-* find the trip point by bisection, to 10 uV in 13 steps
-* Every comparison starts from a fresh operating point with the latch reset, so no decision
-* carries memory into the next one. Steps are capped at 0.1 ns, because near the trip point the
-* latch edges otherwise stop the run with "timestep too small" at ss with bcs passives. A run
-* that stops early would leave its last point to be read as a decision, so it ends the deck.
-save v(outp)
-set low = -40e-3
-set high = 40e-3
-set count = 0
-while $count < 13
-  let mid = ($low + $high)/2
-  set middle = "$&mid"
-  alterparam vid = $middle
-  reset
-  tran 0.5n 1.3u 0 0.1n
-  let finish = time[length(time)-1]
-  if finish < 1.299e-6
-    echo error: transient stopped at vid $middle
-    quit 1
-  end
-  let decision = v(outp)[length(v(outp))-1]/vsupply
-  if decision > 0.8
-    set high = $middle
+* trip point without ripple, by bisection to 10 uV in 12 steps from +-40 mV
+* Every comparison starts from a fresh operating point with the outputs reset, and ends 60 ns after the
+* clock edge. Steps are capped at 0.1 ns, because near the trip point the latch edges otherwise stop the
+* run with "timestep too small" at ss with bcs passives. A comparison counts only when a latch node
+* fell and the evaluation ended by itself, so a missed decision stops the deck.
+set phases = "none"
+let ripple = 0.015
+let period = 1e-6
+let means = vector(2)
+let offsets = vector(7)
+let m = 0
+foreach phase none 0.0833333 0.25 0.4166667 0.5833333 0.75 0.9166667
+  if m = 0
+    set low = -40e-3
+    set high = 40e-3
+    let steps = 12
+    alterparam tedge = 50n
+    alterparam tripple = 1
   else
-    if decision < 0.2
-      set low = $middle
+    * The supply steps to its level at the clock edge, a time before the edge set by the phase, from
+    * the other level. Phases under one half meet the high level at the edge.
+    let lag = $phase*period
+    let after = ripple
+    if $phase > 0.5
+      let lag = ($phase - 0.5)*period
+      let after = -ripple
+    end
+    let before = -after
+    let edge = 20e-9 + lag
+    alterparam tripple = 20n
+    alterparam tedge = $&edge
+    alterparam level_before = $&before
+    alterparam level_after = $&after
+    let low_start = offsets[0] - 2.5e-3
+    let high_start = offsets[0] + 2.5e-3
+    set low = "$&low_start"
+    set high = "$&high_start"
+    let steps = 8
+    let tedge = edge
+  end
+  let tstop = tedge + tafter
+  let count = 0
+  while count < steps
+    let mid = ($low + $high)/2
+    set middle = "$&mid"
+    alterparam vid = $middle
+    reset
+    tran 0.5n $&tstop 0 0.1n
+    let finish = time[length(time)-1]
+    if finish < tstop - 1e-12
+      echo error: transient stopped at vid $middle, ripple phase $phase
+      quit 1
+    end
+    let latch_low = -1
+    meas tran latch_low min v(xdut.latp) from=$&tedge to=$&tstop > /dev/null
+    let latch_low_n = -1
+    meas tran latch_low_n min v(xdut.latn) from=$&tedge to=$&tstop > /dev/null
+    if latch_low_n < latch_low
+      let latch_low = latch_low_n
+    end
+    if latch_low < 0 or latch_low > 0.5*vsupply
+      echo error: no decision at vid $middle, ripple phase $phase
+      quit 1
+    end
+    if v(xdut.en)[length(time)-1] > 0.2*vsupply
+      echo error: evaluation still enabled at the end, vid $middle, ripple phase $phase
+      quit 1
+    end
+    let decision = v(outp)[length(time)-1]/vsupply
+    if decision > 0.8
+      set high = $middle
     else
-      echo error: no logic level at vid $middle
+      if decision < 0.2
+        set low = $middle
+      else
+        echo error: no logic level at vid $middle, ripple phase $phase
+        quit 1
+      end
+    end
+    let count = count + 1
+  end
+  let trip = ($low + $high)/2
+  let offsets[m] = trip
+  set trip = "$&trip"
+  echo ripple phase $phase trip point $trip V
+  if m = 0
+    if abs(trip) > 39e-3
+      echo error: trip point outside the search range
+      quit 1
+    end
+  else
+    if abs(trip - offsets[0]) > 2.45e-3
+      echo error: trip point with ripple outside the search range
       quit 1
     end
   end
-  let next = $count + 1
-  set count = "$&next"
-  echo step $count trip point between $low and $high V
+  let m = m + 1
 end
-let trip = ($low + $high)/2
-if abs(trip) > 39e-3
-  echo error: trip point outside the search range
-  quit 1
-end
-let offset_mv = 1e3*trip
-print offset_mv
+
+* offset, and its shift under ripple as the mean over the six phases
+let offset_mv = 1e3*offsets[0]
+let ripple_mean = mean(offsets[1,6])
+let ripple_shift_mv = 1e3*(ripple_mean - offsets[0])
+print offset_mv ripple_shift_mv
 .endc
 .end
