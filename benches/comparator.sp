@@ -52,7 +52,7 @@ Xnoise ninp ninn nclk vddn noutp noutn vddn vss comparator
 set num_threads=1
 save v(xdut.en) v(outp) v(xdut.latp) v(xdut.latn)
 let tedge = 50e-9
-let tafter = 60e-9
+let tafter = 80e-9
 
 * measure the integration time
 let tstop = tedge + tafter
@@ -92,8 +92,9 @@ print noise_mv
 setplot const
 save v(outp) v(xdut.en) v(xdut.latp) v(xdut.latn)
 
-* trip point without ripple, by bisection to 10 uV in 12 steps from +-40 mV
-* Every comparison starts from a fresh operating point with the outputs reset, and ends 60 ns after the
+* trip point without ripple, by bisection to 10 uV in 12 steps from +-40 mV, then with ripple in 7 steps
+* from +-1.25 mV about it, which is 1.6 times the ripple shift allowed
+* Every comparison starts from a fresh operating point with the outputs reset, and ends 80 ns after the
 * clock edge. Steps are capped at 0.1 ns, because near the trip point the latch edges otherwise stop the
 * run with "timestep too small" at ss with bcs passives. A comparison counts only when a latch node
 * fell and the evaluation ended by itself, so a missed decision stops the deck.
@@ -125,11 +126,11 @@ foreach phase none 0.0833333 0.25 0.4166667 0.5833333 0.75 0.9166667
     alterparam tedge = $&edge
     alterparam level_before = $&before
     alterparam level_after = $&after
-    let low_start = offsets[0] - 2.5e-3
-    let high_start = offsets[0] + 2.5e-3
+    let low_start = offsets[0] - 1.25e-3
+    let high_start = offsets[0] + 1.25e-3
     set low = "$&low_start"
     set high = "$&high_start"
-    let steps = 8
+    let steps = 7
     let tedge = edge
   end
   let tstop = tedge + tafter
@@ -183,7 +184,7 @@ foreach phase none 0.0833333 0.25 0.4166667 0.5833333 0.75 0.9166667
       quit 1
     end
   else
-    if abs(trip - offsets[0]) > 2.45e-3
+    if abs(trip - offsets[0]) > 1.24e-3
       echo error: trip point with ripple outside the search range
       quit 1
     end
