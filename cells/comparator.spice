@@ -13,8 +13,9 @@ XMcp intp en dp vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd
 XMcn intn en dn vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ same as XMcp
 
 * integration capacitors
-XCip intp vss cap_cmim w=4u l=4u $ about 25 fF, sets the integration time and so the noise
-XCin intn vss cap_cmim w=4u l=4u $ same as XCip
+.param cint_side=4u $ about 25 fF, sets the integration time and so the noise
+XCip intp vss cap_cmim w={cint_side} l={cint_side}
+XCin intn vss cap_cmim w={cint_side} l={cint_side}
 
 * cross-coupled latch
 XMlnp latp latn intp vss sg13_lv_nmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ longer than minimum to keep its offset share near 1 mV

@@ -14,5 +14,6 @@ tunnelling). The comparator clock stays high for the whole low half of the syste
 decided.
 
 ## Fix
-Not mended. Ending the evaluation once the SR latch is set, or a smaller input pair, would cut the loss, and both
-are changes to the comparator. The row comparator_residual stands in the list of open items.
+The comparator now ends its evaluation once the output latch holds the decision (see "Comparator gate current:
+attempts"). Each decision then takes 0.0011 LSB from the held difference at fast_hot and 0.0008 LSB at typical
+(`signoff sim signoff/adc.toml sampler_droop --corner fast_hot`, 2026-12-25).

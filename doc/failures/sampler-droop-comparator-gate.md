@@ -13,5 +13,6 @@ to vdd. An inner NMOS of 0.5 um length in place of 0.13 um raised the droop to 0
 has the lower threshold, so that size was not kept.
 
 ## Fix
-Not mended. The input pair (2 um by 0.7 um, sized for offset) sets most of the droop, so the fix belongs to the
-comparator. The rows sampler_droop and sampler_droop_low_supply stand in the list of open items.
+The comparator's input pair is now 0.4 um by 3.5 um, and its sources and drains are parked one diode below vdd
+while idle (see "Comparator gate current: attempts"). The droop at fast_hot fell to 0.147 LSB, and to 0.234 LSB
+at ff, 1.08 V, 70 C (`signoff sim signoff/adc.toml sampler_droop --corner fast_hot`, 2026-12-25).
