@@ -30,15 +30,15 @@ XMrlp latp en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68
 XMrln latn en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ same as XMrlp
 
 * park the pair's sources and drains while idle
-* With its source and drain near 0.8 V, neither input device has a channel or a large gate-to-edge voltage,
-* so the held plates lose about 1 pA each at ff and 70 C.
-XMpp dp en park vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum, passes 0.8 V with its gate at vss
+* One diode below vdd (0.88 V at ff, 70 C and 1.08 V) the device on a high plate has no channel, and the device
+* on a low plate sees at most 0.66 V from gate to edge, so the held difference loses about 0.7 pA.
+XMpp dp en park vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum, passes 0.9 V with its gate at vss
 XMpn dn en park vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ same as XMpp
 XMpt tail en park vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ same as XMpp
 XCpark park vss cap_cmim w=3u l=3u $ about 14 fF, takes the charge of the parked nodes after each decision
 
 * park level, an eighth of a diode stack below vdd
-* The stack draws about 30 nA at ff and 70 C and 0.5 nA at typical.
+* The stack draws about 30 nA at ff, 70 C and 1.08 V, and 0.5 nA at typical.
 XMk1 vdd vdd park vss sg13_lv_nmos w=0.6u l=0.25u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ deep in weak inversion, wide enough to hold the level against the tail leakage
 XMk2 park park k2 vss sg13_lv_nmos w=0.6u l=0.25u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ same as XMk1
 XMk3 k2 k2 k3 vss sg13_lv_nmos w=0.6u l=0.25u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ same as XMk1
