@@ -98,12 +98,12 @@ save v(outp) v(xdut.en) v(xdut.latp) v(xdut.latn)
 * clock edge. Steps are capped at 0.1 ns, because near the trip point the latch edges otherwise stop the
 * run with "timestep too small" at ss with bcs passives. A comparison counts only when a latch node
 * fell and the evaluation ended by itself, so a missed decision stops the deck.
-set phases = "none"
 let ripple = 0.015
 let period = 1e-6
-let means = vector(2)
 let offsets = vector(7)
 let m = 0
+
+* ripple phases at the clock edge, the centres of six equal parts of the period, none near a supply edge
 foreach phase none 0.0833333 0.25 0.4166667 0.5833333 0.75 0.9166667
   if m = 0
     set low = -40e-3
