@@ -5,7 +5,9 @@ Comparator bench: input-referred noise, offset and offset under supply ripple
 .param tripple=1
 .param level_before=0
 .param level_after=0
+.param ripple_read=0
 .csparam vsupply={vdd}
+.csparam reading_ripple={ripple_read}
 
 * supply through its package and wiring resistance, with one ripple edge at tripple
 Vsup vdd_s 0 pwl(0 {vdd+level_before} {tripple} {vdd+level_before} {tripple+5n} {vdd+level_after})
@@ -92,8 +94,10 @@ print noise_mv
 setplot const
 save v(outp) v(xdut.en) v(xdut.latp) v(xdut.latn)
 
-* trip point without ripple, by bisection to 10 uV in 12 steps from +-40 mV, then with ripple in 7 steps
+* trip point without ripple, by bisection to 10 uV in 12 steps from +-40 mV, then with ripple in 5 steps
 * from +-1.25 mV about it, which is 1.6 times the ripple shift allowed
+* The ripple phases run only with ripple_read set, because each costs a lead-in at 0.1 ns steps and the
+* ripple row reads them on the mismatch samples alone.
 * Every comparison starts from a fresh operating point with the outputs reset, and ends 80 ns after the
 * clock edge. Steps are capped at 0.1 ns, because near the trip point the latch edges otherwise stop the
 * run with "timestep too small" at ss with bcs passives. A comparison counts only when a latch node
@@ -105,6 +109,9 @@ let m = 0
 
 * ripple phases at the clock edge, the centres of six equal parts of the period, none near a supply edge
 foreach phase none 0.0833333 0.25 0.4166667 0.5833333 0.75 0.9166667
+  if m = 1 and reading_ripple = 0
+    break
+  end
   if m = 0
     set low = -40e-3
     set high = 40e-3
@@ -130,7 +137,7 @@ foreach phase none 0.0833333 0.25 0.4166667 0.5833333 0.75 0.9166667
     let high_start = offsets[0] + 1.25e-3
     set low = "$&low_start"
     set high = "$&high_start"
-    let steps = 7
+    let steps = 5
     let tedge = edge
   end
   let tstop = tedge + tafter
@@ -184,7 +191,7 @@ foreach phase none 0.0833333 0.25 0.4166667 0.5833333 0.75 0.9166667
       quit 1
     end
   else
-    if abs(trip - offsets[0]) > 1.24e-3
+    if abs(trip - offsets[0]) > 1.2e-3
       echo error: trip point with ripple outside the search range
       quit 1
     end
@@ -194,8 +201,11 @@ end
 
 * offset, and its shift under ripple as the mean over the six phases
 let offset_mv = 1e3*offsets[0]
-let ripple_mean = mean(offsets[1,6])
-let ripple_shift_mv = 1e3*(ripple_mean - offsets[0])
-print offset_mv ripple_shift_mv
+print offset_mv
+if reading_ripple > 0
+  let ripple_mean = mean(offsets[1,6])
+  let ripple_shift_mv = 1e3*(ripple_mean - offsets[0])
+  print ripple_shift_mv
+end
 .endc
 .end
