@@ -34,10 +34,9 @@ Xbufp bufp outp vdd vss sg13g2_buf_1
 Xbufn bufn outn vdd vss sg13g2_buf_1
 
 * noise copy frozen in integration
-* The clock and the evaluation enable are held high, so the done latch stays clear, and the integration
-* nodes are held half a threshold below vdd, so the input pair, tail and latch sit at their
-* integration-phase bias. The difference of the two hold currents is what the integration capacitors
-* collect, and .noise refers it to the differential input.
+* The clock is held high and the integration nodes are held half a threshold below vdd, so the input
+* pair, tail and latch sit at their integration-phase bias. The difference of the two hold currents is
+* what the integration capacitors collect, and .noise refers it to the differential input.
 Vddn vddn 0 {vdd}
 Vnclk nclk 0 {vdd}
 Vncm ncm 0 {vcm}
@@ -46,13 +45,12 @@ Enin ninn ncm ninp ncm -1
 Vholdp nhold xnoise.intp 0
 Vholdn nhold xnoise.intn 0
 Vhold nhold 0 {vhold}
-Vnen xnoise.en 0 {vdd}
 Bnout nout 0 V=(i(Vholdp)-i(Vholdn))
 Xnoise ninp ninn nclk vddn noutp noutn vddn vss comparator
 
 .control
 set num_threads=1
-save v(xdut.en) v(outp) v(xdut.latp) v(xdut.latn)
+save v(clk) v(outp) v(xdut.latp) v(xdut.latn)
 let tedge = 50e-9
 let tafter = 80e-9
 
@@ -66,8 +64,8 @@ if finish < tstop - 1e-12
 end
 let tint = -1
 let tintn = -1
-meas tran tint trig v(xdut.en) val={vsupply/2} rise=1 targ v(xdut.latp) val={0.95*vsupply} fall=1 > /dev/null
-meas tran tintn trig v(xdut.en) val={vsupply/2} rise=1 targ v(xdut.latn) val={0.95*vsupply} fall=1 > /dev/null
+meas tran tint trig v(clk) val={vsupply/2} rise=1 targ v(xdut.latp) val={0.95*vsupply} fall=1 > /dev/null
+meas tran tintn trig v(clk) val={vsupply/2} rise=1 targ v(xdut.latn) val={0.95*vsupply} fall=1 > /dev/null
 if tint < 0 or tintn < 0
   echo error: integration time not found
   quit 1
@@ -80,8 +78,8 @@ echo integration window $window s
 
 * weight the input noise with the integration window
 * An integration over the window T passes noise with the weight sinc(pi f T)^2, which is a noise
-* bandwidth of 1/(2T) for white noise. T runs from the rise of the evaluation enable until a latch
-* node has left vdd by 5%. Vnin drives half the differential input, so its referred density is doubled.
+* bandwidth of 1/(2T) for white noise. T runs from the clock edge until a latch node has left vdd by 5%.
+* Vnin drives half the differential input, so its referred density is doubled.
 save all
 noise v(nout) vnin dec 20 1k 100G
 setplot noise1
@@ -92,7 +90,7 @@ let total = integ(density)
 let noise_mv = 1e3*sqrt(total[length(total)-1])
 print noise_mv
 setplot const
-save v(outp) v(xdut.en) v(xdut.latp) v(xdut.latn)
+save v(outp) v(xdut.latp) v(xdut.latn)
 
 * trip point without ripple, by bisection to 10 uV in 12 steps from +-40 mV, then with ripple in 5 steps
 * from +-1.25 mV about it, which is 1.6 times the ripple shift allowed
@@ -101,7 +99,7 @@ save v(outp) v(xdut.en) v(xdut.latp) v(xdut.latn)
 * Every comparison starts from a fresh operating point with the outputs reset, and ends 80 ns after the
 * clock edge. Steps are capped at 0.1 ns, because near the trip point the latch edges otherwise stop the
 * run with "timestep too small" at ss with bcs passives. A comparison counts only when a latch node
-* fell and the evaluation ended by itself, so a missed decision stops the deck.
+* fell, so a missed decision stops the deck.
 let ripple = 0.015
 let period = 1e-6
 let offsets = vector(7)
@@ -162,10 +160,6 @@ foreach phase none 0.0833333 0.25 0.4166667 0.5833333 0.75 0.9166667
     end
     if latch_low < 0 or latch_low > 0.5*vsupply
       echo error: no decision at vid $middle, ripple phase $phase
-      quit 1
-    end
-    if v(xdut.en)[length(time)-1] > 0.2*vsupply
-      echo error: evaluation still enabled at the end, vid $middle, ripple phase $phase
       quit 1
     end
     let decision = v(outp)[length(time)-1]/vsupply

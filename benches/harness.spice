@@ -33,13 +33,8 @@ xb_clk clk_buf clk vdd 0 sg13g2_buf_1
 xb_rst rst_n_buf rst_n vdd 0 sg13g2_buf_1
 
 * controller in Verilator through d_cosim
-ato_digital [clk_buf rst_n_buf] [clk_d rst_n_d] to_digital
+ato_digital [clk_buf rst_n_buf cmp] [clk_d rst_n_d cmp_d] to_digital
 .model to_digital adc_bridge(in_low = {vdd / 2} in_high = {vdd / 2} rise_delay = 1n fall_delay = 1n)
-
-* The comparator's output crosses mid-supply slowly after a decision near zero, and a bridge that switches at
-* exactly vdd/2 then stops the transient, so the decision passes through the input levels of a kit cell.
-ato_cmp [cmp] [cmp_d] cmp_to_digital
-.model cmp_to_digital adc_bridge(in_low = {0.4 * vdd} in_high = {0.6 * vdd} rise_delay = 1n fall_delay = 1n)
 acontroller [cmp_d rst_n_d clk_d] [ trim3_d trim2_d trim1_d trim0_d cal_done_d valid_d data9_d data8_d data7_d
 + data6_d data5_d data4_d data3_d data2_d data1_d data0_d
 + c_nhold_d c_lo9_d c_lo8_d c_lo7_d c_lo6_d c_lo5_d

@@ -43,6 +43,14 @@ xoff discharge en en_late_b vdd vss sampler_nor
 xcascode gate vdd middle vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; long, its leakage in tracking follows a
 xdischarge middle discharge vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; sets the sampling edge
 xmiddle_up middle discharge vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; lifts the cascode node ahead of the boosted gate
+* estimated wire loads
+* Without them the boosted nodes carry only device capacitance, and whole-converter runs at slow_cold stopped
+* with "timestep too small" at power-up and at a sampling edge.
+cw_gate gate vss 1f
+cw_boost boost vss 1f
+cw_bottom bottom vss 1f
+cw_pgate pgate vss 0.5f
+cw_middle middle vss 0.5f
 .ends
 
 * two-input NOR

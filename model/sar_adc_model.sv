@@ -28,6 +28,7 @@ module sar_adc_model #(
     real droop_linear;                // change of the held difference each idle clock, over that difference
     real droop_cubic;                 // its growth with the difference squared (1/V^2)
     real decision_loss;               // change of the held difference in each decision, over that difference
+    real decision_cubic;              // its growth with the difference squared (1/V^2)
     real noise;                       // comparator input-referred noise (V rms)
     real vrefp, vrefn, vcm;
     integer seed;
@@ -61,7 +62,7 @@ module sar_adc_model #(
     );
 
     // read one parameter file; every key is required exactly once
-    localparam int SCALARS = 15;
+    localparam int SCALARS = 16;
     localparam int KEYS = SCALARS + 2 * GROUPS + CODES;
 
     task automatic load_parameters(input string path);
@@ -91,6 +92,7 @@ module sar_adc_model #(
             else if (key == "droop_linear") begin slot = 12; droop_linear = value; end
             else if (key == "droop_cubic_per_v2") begin slot = 13; droop_cubic = value; end
             else if (key == "decision_loss") begin slot = 14; decision_loss = value; end
+            else if (key == "decision_loss_cubic_per_v2") begin slot = 15; decision_cubic = value; end
             else if ($sscanf(key, "weight_p_%d", index) == 1 && index >= 0 && index < GROUPS) begin
                 slot = SCALARS + index;
                 weight_p[index] = value;
@@ -185,6 +187,10 @@ module sar_adc_model #(
         return (droop_linear + droop_cubic * volts * volts) * volts;
     endfunction
 
+    function automatic real decision_change(input real volts);
+        return (decision_loss + decision_cubic * volts * volts) * volts;
+    endfunction
+
     always @(negedge clk) if (!s_inner) droop += idle_loss(top_difference());
 
     // array: every bottom-plate move since the release reaches the top plates by its weight
@@ -205,7 +211,7 @@ module sar_adc_model #(
     always @(posedge clk_cmp) begin
         decision_input = top_difference() + offset + noise * normal();
         cmp <= (decision_input > 0.0);
-        droop += decision_loss * top_difference();
+        droop += decision_change(top_difference());
     end
 
     always @(negedge rst_n) cmp <= 1'b0;

@@ -263,7 +263,7 @@ def main():
           f"{tracking['error_lsb']:.3f} LSB after the best-fit gain and delay)")
     print(f"  held difference changes {parameters['droop_linear'] * 1e6:+.3f} ppm a clock idle "
           f"(cubic {parameters['droop_cubic_per_v2'] * 1e6:+.3f} ppm/V^2) and {parameters['decision_loss'] * 1e6:+.3f} "
-          "ppm a decision (sampler_droop)")
+          f"ppm a decision (cubic {parameters['decision_loss_cubic_per_v2'] * 1e6:+.3f} ppm/V^2) (sampler_droop)")
     print("  bridge error (LSB) at trim codes 0 to 15: "
           + " ".join(f"{parameters[f'bridge_error_{code}']:+.3f}" for code in range(model_figures.CODES)))
 

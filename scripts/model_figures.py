@@ -15,7 +15,7 @@ FULL_SCALE = 1024
 SAR_GROUPS = range(1, GROUPS)
 SCALARS = ["gain", "top_capacitance_f", "temperature_c", "offset_mv", "noise_mv", "vrefp", "vrefn", "vcm", "seed",
            "trim_reference", "track_delay_ns", "track_curve_ns_per_v2", "droop_linear", "droop_cubic_per_v2",
-           "decision_loss"]
+           "decision_loss", "decision_loss_cubic_per_v2"]
 CONVERSION_RATE = 576e3 / 12
 DROOP_CLOCKS = 10
 PARAMETER_KEYS = (SCALARS + [f"weight_p_{group}" for group in range(GROUPS)]
@@ -97,34 +97,44 @@ def span_volts(parameters):
 
 # holding: droop of the held difference from the droop bench
 
-def droop_parameters(text):
-    """Linear and cubic idle droop per clock and the change a decision, from the droop bench's log.
+def odd_cubic_fit(first, second):
+    """(a, b) of f(v) = (a + b v^2) v through two points (v, f)."""
+    (v1, f1), (v2, f2) = first, second
+    if min(abs(v1), abs(v2)) < 0.1 or abs(abs(v1) - abs(v2)) < 0.02:
+        raise measure.MeasureError(f"held differences {v1:.3f} and {v2:.3f} V cannot separate two terms")
+    rate1, rate2 = f1 / v1, f2 / v2
+    cubic = (rate1 - rate2) / (v1 ** 2 - v2 ** 2)
+    return rate1 - cubic * v1 ** 2, cubic
 
-    The bench holds two differences for ten idle clocks and the first again while the comparator decides every
-    clock. An idle change d(v) = (a + b v^2) v a clock through both idle runs gives a and b; the decisions' own
-    share is the clocked change less the idle one, over ten decisions, divided by the held difference.
+
+def droop_parameters(text):
+    """Idle droop per clock and the change a decision, each (a + b v^2) v, from the droop bench's log.
+
+    The bench holds two differences for ten idle clocks, then the first of them and a smaller one while the
+    comparator decides every clock. The idle runs give the idle change a clock. A decision's share is the
+    clocked change less the idle one at the same difference, over ten decisions.
     """
     number = r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"
     held = [float(p) - float(n) for p, n in
             re.findall(rf"(?m)^\s*held\s+{number}\s+V on topp and\s+{number}\s+V on topn\s*$", text)]
     change = [float(value) * measure.LSB_VOLTS
               for value in re.findall(rf"(?m)^\s*differential change is\s+{number}\s+LSB\s*$", text)]
-    if len(held) != 3 or len(change) != 3:
+    if len(held) != 4 or len(change) != 4:
         raise measure.MeasureError(f"the droop log holds {len(held)} held levels and {len(change)} changes "
-                                   "where 3 of each were expected")
+                                   "where 4 of each were expected")
     if any(not math.isfinite(value) for value in held + change):
         raise measure.MeasureError("the droop log holds a value that is no number")
-    first, second = held[0], held[1]
-    if min(abs(first), abs(second)) < 0.1 or abs(abs(first) - abs(second)) < 0.02:
-        raise measure.MeasureError(f"held differences {first:.3f} and {second:.3f} V cannot separate two terms")
-    rate_first = change[0] / DROOP_CLOCKS / first
-    rate_second = change[1] / DROOP_CLOCKS / second
-    cubic = (rate_first - rate_second) / (first ** 2 - second ** 2)
-    linear = rate_first - cubic * first ** 2
-    if abs(held[2] - first) > 0.01:
-        raise measure.MeasureError(f"the clocked run held {held[2]:.3f} V where the idle one held {first:.3f} V")
-    decision = (change[2] - change[0]) / DROOP_CLOCKS / held[2]
-    return {"droop_linear": linear, "droop_cubic_per_v2": cubic, "decision_loss": decision}
+    linear, cubic = odd_cubic_fit((held[0], change[0] / DROOP_CLOCKS), (held[1], change[1] / DROOP_CLOCKS))
+    if abs(held[2] - held[0]) > 0.01:
+        raise measure.MeasureError(f"the clocked run held {held[2]:.3f} V where the idle one held {held[0]:.3f} V")
+
+    def idle(volts):
+        return (linear + cubic * volts ** 2) * volts
+
+    decisions = [(held[index], change[index] / DROOP_CLOCKS - idle(held[index])) for index in (2, 3)]
+    decision_linear, decision_cubic = odd_cubic_fit(*decisions)
+    return {"droop_linear": linear, "droop_cubic_per_v2": cubic, "decision_loss": decision_linear,
+            "decision_loss_cubic_per_v2": decision_cubic}
 
 
 # extracted array: top-plate capacitance for kT/C

@@ -21,7 +21,7 @@ def ideal_parameters(gain=1.0):
     parameters = {"gain": gain, "top_capacitance_f": 500.0, "temperature_c": 27.0, "offset_mv": 0.0,
                   "noise_mv": 0.3, "vrefp": 1.0, "vrefn": 0.2, "vcm": 0.6, "seed": 1, "trim_reference": 8,
                   "track_delay_ns": 0.0, "track_curve_ns_per_v2": 0.0, "droop_linear": 0.0, "droop_cubic_per_v2": 0.0,
-                  "decision_loss": 0.0}
+                  "decision_loss": 0.0, "decision_loss_cubic_per_v2": 0.0}
     for group, units in UNITS.items():
         parameters[f"weight_p_{group}"] = units / 512
         parameters[f"weight_n_{group}"] = units / 512

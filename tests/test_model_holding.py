@@ -46,7 +46,7 @@ def test_input_file_refuses_nan_or_nothing(tmp_path):
 
 # droop bench log
 
-def droop_log(changes, levels=(0.76, 0.68, 0.76)):
+def droop_log(changes, levels=(0.76, 0.68, 0.76, 0.40)):
     lines = []
     for level, change in zip(levels, changes):
         lines.append(f"held {0.6 + level / 2:.6f} V on topp and {0.6 - level / 2:.6f} V on topn")
@@ -54,35 +54,48 @@ def droop_log(changes, levels=(0.76, 0.68, 0.76)):
     return "\n".join(lines) + "\n"
 
 
+def changes_of(idle, decision, levels=(0.76, 0.68, 0.76, 0.40)):
+    """Changes over ten clocks in LSB for idle and decision laws (a, b) of (a + b v^2) v a clock."""
+    def law(terms, volts):
+        return (terms[0] + terms[1] * volts ** 2) * volts
+    clocked = [law(idle, v) + law(decision, v) for v in levels[2:]]
+    return [10 * value / LSB for value in [law(idle, levels[0]), law(idle, levels[1]), *clocked]]
+
+
 def test_linear_droop_and_decision_loss_are_read():
-    # -0.2 LSB over ten clocks at 0.76 V and the same rate at 0.68 V, then -1.2 LSB with ten decisions
     rate = -0.2 * LSB / 10 / 0.76
-    parameters = model_figures.droop_parameters(droop_log([-0.2, rate * 10 * 0.68 / LSB, -1.2]))
+    loss = -1.0 * LSB / 10 / 0.76
+    parameters = model_figures.droop_parameters(droop_log(changes_of((rate, 0.0), (loss, 0.0))))
     assert parameters["droop_linear"] == pytest.approx(rate, rel=1e-4)
     assert parameters["droop_cubic_per_v2"] == pytest.approx(0.0, abs=abs(rate) * 1e-3)
-    assert parameters["decision_loss"] == pytest.approx(-1.0 * LSB / 10 / 0.76, rel=1e-4)
+    assert parameters["decision_loss"] == pytest.approx(loss, rel=1e-4)
+    assert parameters["decision_loss_cubic_per_v2"] == pytest.approx(0.0, abs=abs(loss) * 1e-3)
 
 
-def test_cubic_droop_in_either_order_of_levels():
-    linear, cubic = -1e-5, -4e-5
-    changes = [(linear + cubic * level ** 2) * level * 10 / LSB for level in (0.76, 0.68)]
-    forward = model_figures.droop_parameters(droop_log([changes[0], changes[1], changes[0]]))
-    backward = model_figures.droop_parameters(droop_log([changes[1], changes[0], changes[1]], (0.68, 0.76, 0.68)))
+def test_cubic_droop_and_loss_in_either_order_of_levels():
+    idle, decision = (-1e-5, -4e-5), (-2e-4, -3e-3)
+    forward = model_figures.droop_parameters(droop_log(changes_of(idle, decision)))
+    levels = (0.68, 0.76, 0.68, 0.40)
+    backward = model_figures.droop_parameters(droop_log(changes_of(idle, decision, levels), levels))
     for parameters in (forward, backward):
-        assert parameters["droop_linear"] == pytest.approx(linear, rel=1e-3)
-        assert parameters["droop_cubic_per_v2"] == pytest.approx(cubic, rel=1e-3)
-        assert parameters["decision_loss"] == pytest.approx(0.0, abs=1e-9)
+        assert parameters["droop_linear"] == pytest.approx(idle[0], rel=1e-3)
+        assert parameters["droop_cubic_per_v2"] == pytest.approx(idle[1], rel=1e-3)
+        assert parameters["decision_loss"] == pytest.approx(decision[0], rel=1e-3)
+        assert parameters["decision_loss_cubic_per_v2"] == pytest.approx(decision[1], rel=1e-3)
 
 
 def test_short_garbled_or_mismatched_droop_log_fails():
-    with pytest.raises(measure.MeasureError, match="3 of each"):
-        model_figures.droop_parameters(droop_log([0.1, 0.1]))
-    with pytest.raises(measure.MeasureError, match="3 of each"):
-        model_figures.droop_parameters(droop_log([0.1, 0.1, 0.2]).replace("0.100000 LSB", "n/a LSB", 1))
+    good = [0.1, 0.1, 0.2, 0.1]
+    with pytest.raises(measure.MeasureError, match="4 of each"):
+        model_figures.droop_parameters(droop_log(good[:3]))
+    with pytest.raises(measure.MeasureError, match="4 of each"):
+        model_figures.droop_parameters(droop_log(good).replace("0.100000 LSB", "n/a LSB", 1))
     with pytest.raises(measure.MeasureError, match="clocked run"):
-        model_figures.droop_parameters(droop_log([0.1, 0.1, 0.2], (0.76, 0.68, 0.68)))
+        model_figures.droop_parameters(droop_log(good, (0.76, 0.68, 0.68, 0.40)))
     with pytest.raises(measure.MeasureError, match="cannot separate"):
-        model_figures.droop_parameters(droop_log([0.1, 0.1, 0.2], (0.76, 0.76, 0.76)))
+        model_figures.droop_parameters(droop_log(good, (0.76, 0.76, 0.76, 0.40)))
+    with pytest.raises(measure.MeasureError, match="cannot separate"):
+        model_figures.droop_parameters(droop_log(good, (0.76, 0.68, 0.76, 0.76)))
 
 
 # spectrum helpers

@@ -55,12 +55,13 @@ let tclk = 1.7361e-6
 let ta = 2*tclk + 100n
 let tb = 12*tclk + 100n
 
-* hold each pair for ten clocks with the comparator idle, then the full-scale pair while it decides
-let droop = vector(3)
+* hold each pair for ten clocks with the comparator idle, then the full-scale pair and a 0.4 V pair while it
+* decides, the second of which gives the model how the loss falls with the held difference
+let droop = vector(4)
 let k = 0
-foreach case 0.98 0.94 0.98
+foreach case 0.98 0.94 0.98 0.80
   alterparam vhi = $case
-  if k = 2
+  if k >= 2
     alterparam clocked = 1
   end
   reset
@@ -68,7 +69,7 @@ foreach case 0.98 0.94 0.98
 
   * The clocked run takes steps of 2 ns at most, because at ss with bcs passives the latch edges
   * otherwise stop it with "timestep too small".
-  if k = 2
+  if k >= 2
     tran 10n 21u 0 2n
   else
     tran 10n 21u 0 10n
@@ -101,8 +102,8 @@ foreach case 0.98 0.94 0.98
 end
 
 * worst differential droop, and the charge that each decision takes from the top plates
-* The comparator's share is the clocked change less the idle one. Its evaluation ends by itself once the
-* output latch holds the decision, long before the comparator clock falls.
+* The comparator clock is high for the whole low half of the system clock, so the input pair's gate
+* current flows for 860 ns a decision. Its share is the clocked change less the idle one.
 let droop_lsb = abs(droop[0])
 if abs(droop[1]) > droop_lsb
   let droop_lsb = abs(droop[1])

@@ -12,6 +12,7 @@ package logic_parameters;
     real gain, top_capacitance_f, temperature_c, offset_mv, noise_mv, vrefp, vrefn, vcm;
     integer seed, trim_reference;
     real track_delay_ns, track_curve_ns_per_v2, droop_linear, droop_cubic_per_v2, decision_loss;
+    real decision_loss_cubic_per_v2;
     real weight_p [0:GROUPS-1];
     real weight_n [0:GROUPS-1];
     real bridge_error [0:CODES-1];
@@ -61,13 +62,14 @@ package logic_parameters;
             else if (key == "droop_linear") droop_linear = value;
             else if (key == "droop_cubic_per_v2") droop_cubic_per_v2 = value;
             else if (key == "decision_loss") decision_loss = value;
+            else if (key == "decision_loss_cubic_per_v2") decision_loss_cubic_per_v2 = value;
             else if ($sscanf(key, "weight_p_%d", index) == 1) weight_p[index] = value;
             else if ($sscanf(key, "weight_n_%d", index) == 1) weight_n[index] = value;
             else if ($sscanf(key, "bridge_error_%d", index) == 1) bridge_error[index] = value;
             else $fatal(1, "unknown parameter %s in %s", key, path);
         end
         $fclose(fd);
-        if (count != 15 + 2 * GROUPS + CODES) $fatal(1, "%0d parameters in %s", count, path);
+        if (count != 16 + 2 * GROUPS + CODES) $fatal(1, "%0d parameters in %s", count, path);
     endtask
 
     task automatic write_parameters(input string path);
@@ -89,6 +91,7 @@ package logic_parameters;
         $fdisplay(fd, "droop_linear %.17g", droop_linear);
         $fdisplay(fd, "droop_cubic_per_v2 %.17g", droop_cubic_per_v2);
         $fdisplay(fd, "decision_loss %.17g", decision_loss);
+        $fdisplay(fd, "decision_loss_cubic_per_v2 %.17g", decision_loss_cubic_per_v2);
         for (int group = 0; group < GROUPS; group++) begin
             $fdisplay(fd, "weight_p_%0d %.17g", group, weight_p[group]);
             $fdisplay(fd, "weight_n_%0d %.17g", group, weight_n[group]);

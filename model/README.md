@@ -11,7 +11,7 @@ input's slope at the sampling instant, or with zero for an input that is held ov
 | Stage | Equation | Parameters | Taken from |
 |---|---|---|---|
 | sampling | v_top = g_s (vin - tau(vin) dvin/dt) + n_s at the falling edge of s_inner, tau(vin) = tau0 + tau2 vin^2, n_s from N(0, 2kT/C_top) | `gain` (g_s), `track_delay_ns` (tau0), `track_curve_ns_per_v2` (tau2), `top_capacitance_f`, `temperature_c` | sampler_hold (held difference over input), sampler_track (fit of the held samples of a 20 kHz sine), the extracted array's top-plate total |
-| holding | v_top += (a + b v_top^2) v_top at every falling clock edge while s_inner is low, and v_top += c v_top after each decision | `droop_linear` (a), `droop_cubic_per_v2` (b), `decision_loss` (c) | sampler_droop: the idle change over ten clocks at two held differences, and the clocked change less the idle one |
+| holding | v_top += (a + b v_top^2) v_top at every falling clock edge while s_inner is low, and v_top += (c + d v_top^2) v_top after each decision | `droop_linear` (a), `droop_cubic_per_v2` (b), `decision_loss` (c), `decision_loss_cubic_per_v2` (d) | sampler_droop: the idle change over ten clocks at 0.76 and 0.68 V, and the clocked change less the idle one at 0.76 and 0.40 V |
 | array | after each move, v_top changes by w_i (trim) times the bottom-plate step of each side, s_i in {-1, 0, +1} | `weight_p_N`, `weight_n_N`, `bridge_error_N`, `trim_reference` | array: static reads of the extracted array at every trim code |
 | comparator | d = (v_top + v_os + n_c > 0) at the rising edge of clk_cmp, n_c from N(0, sigma_n) | `offset_mv`, `noise_mv` | comparator: offset search and the .noise estimate |
 | span | codes saturate at 0 and 1023 | | the weights |

@@ -23,7 +23,8 @@ configuration, 2026-12-25). One pA on a top plate moves the difference by about 
 so the comparator may take about 1 pA from the held difference at low supply.
 
 ## Gate current at idle
-`benches/blocks/comparator_gate_dc.sp` holds the plates at 0.98 V and 0.22 V (then 0.94 V and 0.26 V) on an
+A DC deck (`benches/blocks/comparator_gate_dc.sp` of commit 963bfb9, which probes the park node of attempt 5 and
+left the project with that cell) holds the plates at 0.98 V and 0.22 V (then 0.94 V and 0.26 V) on an
 idle comparator and prints the current into each plate, then sweeps bare input devices with source and drain
 tied together. It runs through `signoff sim crossings/adc.toml comparator_gate_dc --corner fast_hot_low`
 (ff, 70 C, 1.08 V), with `--at vdd=1.32` for the high supply. A positive current charges the plate, so the held
@@ -70,7 +71,7 @@ still loses about 2.2 pA, so the pair must also be narrower.
    vdd on a stack of twelve or fourteen. The stack's tap sagged to 0.73 to 0.74 V under the tail's leakage, so
    the high plate still lost 1.2 to 1.6 pA and the difference 1.8 pA at 1.08 V. The noise read 0.497 mV at
    fast_hot (window 1.84 ns), with 6.76 mV of offset sigma over ten samples there. Not kept.
-5. The design now in the cell: a 0.4 um x 3.5 um pair (the same 1.4 um2), a 0.3 um x 2 um tail, 4 um
+5. A 0.4 um x 3.5 um pair (the same 1.4 um2), a 0.3 um x 2 um tail, 4 um
    integration capacitors (about 25 fF), and the park node one diode below vdd on a stack of eight
    (0.882 V at 1.08 V and 1.087 V at 1.32 V, ff and 70 C). Its figures follow.
 
@@ -87,15 +88,23 @@ still loses about 2.2 pA, so the pair must also be narrower.
 | comparator_noise | 0.357 mV rms | typical | `signoff sim signoff/adc.toml comparator --corner typical --samples 0` |
 | comparator_decision | 61.9 ns (at 0.45 V common mode) | slow_cold | `signoff sim signoff/adc.toml comparator_decision --corner slow_cold` |
 
+6. Attempt 5 in the converter. The convert bench stopped with "Timestep too small" at 71.2 us at typical
+   (first sampler, TMAX 10 ns), 18 to 19 ns after a rising edge of clk_cmp, on a decision near zero (see
+   "Converter run stops at a slow comparator decision"). The bridge from cmp to the controller was then given the
+   input levels of a kit cell (0.4 and 0.6 of vdd) in place of one threshold at vdd/2. With the bootstrapped
+   sampler and TMAX 50 ns the convert bench still stopped, at 100.71 us at typical and at 36.48 us at slow_cold,
+   again about 19 ns after a rising edge of clk_cmp (`signoff sim signoff/adc.toml convert --corner C`,
+   2026-12-25). Every whole-converter row depends on that run, so the cell of attempt 5 was withdrawn and the
+   first comparator is in `cells/comparator.spice` again. Attempt 5 stays in the history at commit 963bfb9.
+
 ## Cause
 The first comparator held its clock high for the whole half clock and left the pair's drains at vdd while idle.
 Attempt 4 failed on the level of the park node, which a stack of weakly biased diodes cannot hold against the
 tail's leakage, and on a pair still too wide.
 
 ## Fix
-The evaluation ends once the output latch holds the decision, and the pair's sources and drains are parked one
-diode below vdd while idle, which leaves the device on the high plate without a channel and the device on the low plate with 0.66 V
-from gate to edge at 1.08 V. The narrow pair keeps the edge current of the low plate near 0.6 pA at 1.08 V. Every node keeps a DC
-path in both phases, and every run above found its operating point by gmin stepping, without source stepping
-or a transient operating point. The longer integration costs decision time (61.9 ns at slow_cold against the
-868 ns limit), and the 0.3 um tail keeps the noise within its limit.
+Not mended in the converter. Attempt 5 meets the three rows on its block benches with margin, and its output
+stage and done latch stop the whole-converter transient near a slow decision. A comparator that ends its
+evaluation must first give an output that resolves as fast as the first one after a decision near zero, and pass
+the convert, calibration, ripple, track, power and model benches at every corner. Until then the rows
+sampler_droop and comparator_residual stand in the list of open items with the first comparator's figures.

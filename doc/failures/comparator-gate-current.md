@@ -14,6 +14,6 @@ tunnelling). The comparator clock stays high for the whole low half of the syste
 decided.
 
 ## Fix
-The comparator now ends its evaluation once the output latch holds the decision (see "Comparator gate current:
-attempts"). Each decision then takes 0.0011 LSB from the held difference at fast_hot and 0.0008 LSB at typical
-(`signoff sim signoff/adc.toml sampler_droop --corner fast_hot`, 2026-12-25).
+Not mended. A comparator that ends its evaluation once the output latch holds the decision took the loss to
+0.0011 LSB a decision at fast_hot on the droop bench, and stopped the whole-converter runs (attempts 5 and 6 in
+"Comparator gate current: attempts"). The row comparator_residual stands in the list of open items.

@@ -19,6 +19,8 @@ through the calibration and the four inputs and gave codes 89, 344, 585 and 954,
 failing step was not traced.
 
 ## Fix
-Not mended. The comparator needs an output that crosses mid-supply quickly even after a slow decision, for
-example an output latch with stronger regeneration or a done signal that waits for fully resolved outputs, and
-the convert, track, ripple, calibration, power and model benches must then be run again at every corner.
+Not mended. With the bridge at the input levels of a kit cell and the bootstrapped sampler, the run still stopped
+at 100.71 us at typical and 36.48 us at slow_cold (TMAX 50 ns), so the bridge was not the whole cause and the
+harness keeps its single threshold. The first comparator is back in `cells/comparator.spice`. A comparator that
+ends its evaluation needs an output that resolves quickly after a decision near zero, and the convert, track,
+ripple, calibration, power and model benches must then be run again at every corner.

@@ -73,3 +73,12 @@ Attempts on the way, all with the same bench at fast_hot:
 | gate discharged into the bottom plate | 1.355 V |
 | bottom pulled to vss first, gate discharged after it | 1.406 V, xlate1 drain to source |
 | the same with the 0.15 um / 0.5 um helper device | 1.407 V, xlate1 drain to source |
+
+## Whole-converter runs at slow_cold
+With the bootstrapped sampler the convert bench finished at typical and fast_hot, and stopped with "Timestep too
+small" at slow_cold: at 0.37 us of the supply ramp with TMAX 50 ns, and at 162.3 us, on a sampling edge, with
+TMAX 10 ns (`signoff sim signoff/adc.toml convert --corner slow_cold` on copies of the project, 2026-12-25). The
+boosted gate, the capacitor's plates, the gate driver's node and the cascode's middle node carried only device
+capacitance. With estimated wire loads of 1 fF on the gate, both plates of the capacitor and 0.5 fF on the other
+two nodes, the run finished with either TMAX (codes 90, 344, 585 and 952 at slow_cold, linearity 0.36 LSB), and
+the cell keeps those loads.

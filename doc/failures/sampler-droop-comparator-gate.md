@@ -13,6 +13,8 @@ to vdd. An inner NMOS of 0.5 um length in place of 0.13 um raised the droop to 0
 has the lower threshold, so that size was not kept.
 
 ## Fix
-The comparator's input pair is now 0.4 um by 3.5 um, and its sources and drains are parked one diode below vdd
-while idle (see "Comparator gate current: attempts"). The droop at fast_hot fell to 0.147 LSB, and to 0.234 LSB
-at ff, 1.08 V, 70 C (`signoff sim signoff/adc.toml sampler_droop --corner fast_hot`, 2026-12-25).
+Partly mended. The bootstrapped sampler halves its own share (0.054 LSB at fast_hot and 0.126 LSB at ff, 1.08 V,
+70 C with 8 fF in place of the comparator). A narrower input pair parked one diode below vdd took the droop to
+0.147 LSB at fast_hot and stopped the whole-converter runs, so it was withdrawn (attempts 5 and 6 in
+"Comparator gate current: attempts"). With the first comparator the droop at fast_hot stays above its limit, and
+the row sampler_droop stands in the list of open items.
