@@ -271,3 +271,110 @@ again as stated.
        fifteen comparisons against constants.
      - power bench; the routed netlist's codes must match the RTL's
 
+
+Review of the converter with model, controller and datasheet
+-------------------------------------------------------------
+
+The landed converter was run again from a clean clone and its netlists, benches, controller and model were read
+against the specification. The rows below are the findings on the front end, the model, the benches and the CI
+time (G1 to G6), with the review of the changed plan for them (H1 to H4). The controller's power, its hold margin
+and the routed skew of the sampler's controls are the next findings and are not covered here. Runs named
+"CI run" are the ``bash .ci/run`` of the commit that carries this table, in a clean clone with an empty HOME.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - G1
+     - The comparator clock stays high for the whole low half of the clock, so the input device on the higher
+       plate keeps a full channel for about 860 ns after each decision (1.08 LSB a decision at fast_hot), and the
+       idle pair with its drains at vdd adds 0.35 LSB of droop over ten clocks.
+     - three rows of the project's own missed at fast_hot
+     - Not mended in the converter. A comparator that ends its evaluation once the output latch holds the decision,
+       with a 0.4 um by 3.5 um pair parked one diode below vdd, met all three rows on the droop bench (0.0011 LSB
+       a decision, 0.147 LSB and 0.234 LSB of droop) with noise and decision time inside their limits, and
+       stopped every whole-converter run with "timestep too small" near a slow decision. The first comparator
+       stays, and sampler_droop and comparator_residual stand in the open items with their figures.
+     - sampler_droop at every corner and at 1.08 V; comparator_residual; attempts 1 to 6 in
+       doc/failures/comparator-gate-current-attempts.md
+   * - G2
+     - The model has no charge loss of the held plates, so at fast_hot it gives 86 and 957 where the transistors
+       give 87 and 956, and model_agreement sits at its 1 LSB limit.
+     - no margin on a locked row
+     - The model takes an idle droop and a loss a decision, each (a + b v^2) v of the held difference, from the
+       droop bench at the corner, which now also decides at 0.40 V. With the first comparator the loss read on
+       the bench over-compresses by about one code at fast_hot: the model gives 89 and 954 where the transistors
+       give 88 and 955, and half the loss would give the transistors' codes. The row stays at 1 LSB there.
+     - model_agreement at every corner in the CI run; model bench prints every holding term
+   * - G3
+     - The transmission gates' resistance peaks near mid-rail, so the tracking delay follows the signal: a
+       full-scale 21 kHz sine gave 2.5 LSB of held error at slow_cold and nothing measured it.
+     - hides distortion near Nyquist
+     - Both series switches are bootstrapped NMOS devices (75 fF cap_cmim each), and a new block bench sampler_track
+       samples a 21.6 kHz full-scale sine on 16 coherent phases. The worst held error after the best-fit gain and
+       delay fell to 0.02 to 0.03 LSB. The model samples g_s (vin - tau(vin) dvin/dt) with tau from that bench,
+       and prints a second SNDR at 20.03 kHz.
+     - sampler_track at every corner; model_sndr_20k; the test of the tracking term with a planted tau2 against
+       the hand-computed third harmonic
+   * - G4
+     - cdac_lsb_range moved only groups 4, 3, 2 and 0, never the single-sided group 1 move or the held groups 6
+       and 5, and read 0.9886 V at code 15.
+     - the row may pass a case it does not run
+     - The bench runs polarities A and B, returns every unit to Vcm and applies every residue move one way, with
+       nhold as the controller drives it, at codes 0 and 15. With every move the LSB-side node reaches 0.1952 and
+       1.0049 V at code 0, a few mV outside 0.2 to 1.0 V. No design change has been tried, and both rows stand in
+       the open items.
+     - cdac_lsb_low and cdac_lsb_high at every corner; doc/failures/calibration-node-range-every-move.md
+   * - G5
+     - With nominal matching supply ripple reaches both plates alike, so supply_ripple reads 0 by symmetry.
+     - the row can hardly fail
+     - The comparator bench reads its offset under 30 mV of square ripple at six phases on each of its ten
+       mismatch samples (row comparator_ripple, within half an LSB), and ``make ripple-mismatch`` runs the whole
+       converter with ripple on mismatch samples 1 and 2 outside CI.
+     - comparator_ripple at typical over 10 samples; the recorded result of ``make ripple-mismatch`` in the README
+   * - G6
+     - CI took 60 minutes and 5.6 hours of CPU, more than a machine of two cores gives within a landing's two
+       hours.
+     - a landing on a small machine fails
+     - The zero-amplitude ripple run is the make target ``ripple-zero``. The convert, track, calibration and power
+       decks run with TMAX 50 ns, the array bench moves every group only at trim codes 5 to 10, the comparator's
+       offset search ends 80 ns after the edge and its ripple read runs only for its own row, and the two
+       configurations run side by side. ``.ci/run`` prints the wall and CPU time of each configuration and of the
+       whole run.
+     - the wall and CPU time printed by the CI run
+   * - H1
+     - Bootstrapping only the inner gate leaves the outer transmission gate with 80 kOhm near 0.55 V at slow_cold,
+       about -60 dBc at 20 kHz.
+     - the tracking row missed at slow_cold
+     - Both series switches are bootstrapped, the outer one twice as wide as the inner. The bootstrap's turn-off
+       latency (0.22 to 0.45 ns) is covered by a longer order delay, and sampler_hold runs with s_outer 0.75 ns
+       ahead of s_inner. The switch's largest terminal voltage reaches 1.407 V for well under 0.1 ns at fast_hot,
+       which stands in the open items as sampler_stress.
+     - sampler_track at slow_cold; sampler_gate_order_lead; sampler_stress at fast_hot
+   * - H2
+     - The idle droop is overlap tunnelling of the off device on the low plate, and a PMOS pair would leave at
+       least 2.2 pA and approach the decision limit at slow_cold.
+     - droop row stays missed, decision row at risk
+     - DC sweeps of the bare devices at ff, 70 C (in the attempts note) chose an NMOS pair of the same area,
+       narrower, with its sources and drains parked near its gates while idle (0.69 pA at 1.08 V). That cell was
+       withdrawn with G1.
+     - DC sweep figures in doc/failures/comparator-gate-current-attempts.md; sampler_droop_low_supply
+   * - H3
+     - The named cuts save about 95 of the 98.5 CPU-minutes needed, and four ripple inputs sample only four of the
+       six ripple phases.
+     - CI stays over 4 h of CPU
+     - The ripple deck keeps its six inputs and TMAX 10 ns. Each lever was priced with ``rusage`` on one deck at
+       one corner (README, "Simulation cost").
+     - CPU time printed by the CI run
+   * - H4
+     - The model bench holds each input constant over a conversion, so a delay term changes nothing, and its sine
+       is 4.3 times slower than 20 kHz.
+     - the model's SNDR stays optimistic
+     - The model bench passes each input's level and slope at the sampling instant, and runs a second sine of 1709
+       cycles of 4096 (20.03 kHz).
+     - model_sndr_20k; tests/test_model_holding.py

@@ -11,9 +11,9 @@ rrefp vrefp_s vrefp 1k
 rrefn vrefn_s vrefn 1k
 rvcm vcm_s vcm 1k
 
-* input swaps between 0.98 V and 0.22 V through 1 kOhm, half a clock into each hold
-vinp_src vinp_s 0 pulse(0.98 0.22 {2.5*tclk} 5n 5n {3*tclk} {6*tclk} 1)
-vinn_src vinn_s 0 pulse(0.22 0.98 {2.5*tclk} 5n 5n {3*tclk} {6*tclk} 1)
+* input swaps between 0.98 V and 0.22 V through 1 kOhm, half a clock into each hold, from vcm at the operating point
+vinp_src vinp_s 0 pwl(0 {vcm} 20n {vcm} 25n 0.98 {2.5*tclk} 0.98 {2.5*tclk+5n} 0.22 {5.5*tclk+5n} 0.22 {5.5*tclk+10n} 0.98)
+vinn_src vinn_s 0 pwl(0 {vcm} 20n {vcm} 25n 0.22 {2.5*tclk} 0.22 {2.5*tclk+5n} 0.98 {5.5*tclk+5n} 0.98 {5.5*tclk+10n} 0.22)
 rinp vinp_s vinp 1k
 rinn vinn_s vinn 1k
 
@@ -42,6 +42,14 @@ cw_topn topn 0 2f
 xcomp topp topn 0 vdd outp outn vdd 0 comparator
 xb_outp bufp outp vdd 0 sg13g2_buf_1
 xb_outn bufn outn vdd 0 sg13g2_buf_1
+
+* operating point guess for the bootstrapped switches, solved in tracking
+* The boosted nodes have only off devices to the rails at the operating point, and without a guess the
+* operating point at slow_cold needed source stepping or failed.
+.nodeset v(xsampler.xouterp.gate)={vdd} v(xsampler.xouterp.boost)={vdd} v(xsampler.xouterp.bottom)={vcm}
++ v(xsampler.xoutern.gate)={vdd} v(xsampler.xoutern.boost)={vdd} v(xsampler.xoutern.bottom)={vcm}
++ v(xsampler.xinnerp.gate)={vdd} v(xsampler.xinnerp.boost)={vdd} v(xsampler.xinnerp.bottom)={vcm}
++ v(xsampler.xinnern.gate)={vdd} v(xsampler.xinnern.boost)={vdd} v(xsampler.xinnern.bottom)={vcm}
 
 .control
 set num_threads=1

@@ -45,6 +45,14 @@ xcomp topp topn 0 vdd outp outn vdd 0 comparator
 xb_outp bufp outp vdd 0 sg13g2_buf_1
 xb_outn bufn outn vdd 0 sg13g2_buf_1
 
+* operating point guess for the bootstrapped switches, solved in tracking
+* The boosted nodes have only off devices to the rails at the operating point, and without a guess the
+* operating point at slow_cold needed source stepping or failed.
+.nodeset v(xsampler.xouterp.gate)={vdd} v(xsampler.xouterp.boost)={vdd} v(xsampler.xouterp.bottom)={vcm}
++ v(xsampler.xoutern.gate)={vdd} v(xsampler.xoutern.boost)={vdd} v(xsampler.xoutern.bottom)={vcm}
++ v(xsampler.xinnerp.gate)={vdd} v(xsampler.xinnerp.boost)={vdd} v(xsampler.xinnerp.bottom)={vcm}
++ v(xsampler.xinnern.gate)={vdd} v(xsampler.xinnern.boost)={vdd} v(xsampler.xinnern.bottom)={vcm}
+
 .control
 set num_threads=1
 save c_sample vinp_s vinn_s topp topn

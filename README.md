@@ -111,6 +111,17 @@ d_cosim smoke test, and `signoff run` on each configuration in `signoff/`:
 make check
 ```
 
+The two configurations run side by side, each with its log in `build/check/`. Once both have ended the target
+prints both logs and each one's verdict with its wall and CPU time, and it fails if either configuration fails.
+`.ci/run` also prints the wall and CPU time of the whole run. CPU time is user plus system time of every process
+that was waited for, which covers each ngspice run of the sign-off.
+
+Two checks of the ripple bench stay out of CI, because each takes a whole-converter run of 192 clocks a sample.
+`make ripple-zero` runs it with no ripple, which must read no code shift. `make ripple-mismatch` runs it with
+30 mV of ripple on mismatch samples 1 and 2 (the sign-off takes no fewer than two), so that the comparator and
+the array are not symmetric; `RIPPLE_CORES=1` runs the samples one after the other. Each target writes its
+result under `build/` and fails when its row is missed, and their last results are recorded under "Results".
+
 `make datasheet RUN_FOLDER=build/signoff RUN_NAME="..."` writes `doc/datasheet.md` from `doc/datasheet.in.md`
 and the values of a finished `signoff run`, and draws its curves, which needs matplotlib.
 
@@ -118,7 +129,7 @@ and the values of a finished `signoff run`, and draws its curves, which needs ma
 
 | Block | File | Contents |
 |---|---|---|
-| sampler | cells/sampler.spice | per side a T-switch of two CMOS transmission gates with a midpoint tie to Vcm; the inner gate sets the sampling instant, and the outer gate and the tie follow it after a delay of about 0.6 ns |
+| sampler | cells/sampler.spice | per side a T-switch of two bootstrapped NMOS switches (a 75 fF cap_cmim each holds the gate at the input plus about 0.85 vdd while tracking) with a midpoint tie to Vcm; the inner switch sets the sampling instant, and the outer switch and the tie follow it after about 1.6 ns, which covers the bootstrap's turn-off and a lead of s_outer |
 | drivers | cells/drivers.spice | three-level bottom-plate drivers (Vrefp, Vcm, Vrefn), one per capacitor group and side, with the hold gating of the single-sided calibration moves |
 | cdac | cells/cdac.spice, layout/cdac.py | the drawn core: per side the split cap_cmim array (MSB 16 8 4 2 1 Cu, LSB 8 4 2 1 Cu and a dummy), the 3.95 um bridge, the 4-bit trim array with its switches and complements, and the three-level LSB-node reset |
 | comparator | cells/comparator.spice | StrongARM latch, output inverters and an SR-NOR latch held in a defined state during reset |
@@ -203,9 +214,9 @@ record and print the figures. Their tests are in `tests/`.
 | track | calibration and 13 conversions of a sine at -1 dB of the span, error against the best-fit sine |
 | calibration | calibration with the residues, codes and LSB-side node range printed, and the static read of the bridge error |
 | ripple | calibration, then six inputs a sixth of an LSB apart across the LSB above the 511/512 transition, converted once without and once with 30 mV of supply ripple at 1 MHz (six ripple phases), and the mean code shift between the two sets |
-| comparator | .noise estimate and offset search on the comparator with its loads |
+| comparator | .noise estimate and offset search on the comparator with its loads; with `ripple_read` set, which the row comparator_ripple does on the ten mismatch samples at typical, also the offset under 30 mV of square supply ripple at six phases of the 1 MHz period |
 | power (command) | supply and reference power over three whole conversions after cal_done and the supply current in reset, beside the routed controller's power report from OpenROAD with the activity of a gate-level simulation with routed delays through the calibration and 20 conversions |
-| model (command) | the array, comparator, sampler_hold and convert decks on transistors at the corner, the model's parameter file from their figures, then the model in Icarus on the same four inputs (agreement without noise), a sine of 4096 samples at -0.5 dB of its span (SNDR) and a ramp of 64 conversions a code (histogram DNL, end-point INL) |
+| model (command) | the array, comparator, sampler_hold, sampler_droop, sampler_track and convert decks on transistors at the corner, the model's parameter file from their figures, then the model in Icarus on the same four inputs (agreement without noise), sines of 4096 samples at -0.5 dB of its span at 4.70 kHz and 20.03 kHz (SNDR) and a ramp of 64 conversions a code (histogram DNL, end-point INL); the model and its equations are described in `model/README.md` |
 | logic (command, no corners) | self-checking testbench of the controller in the model: 15 calibrations over bridge errors and offsets, the transfer against a reference computed from the weights, resets in calibration and conversion, saturation at +/-0.9 V, and 24 seeded resets in Icarus with every output checked for X and Z |
 | flow (command, no corners) | the controller through the stock ORFS flow with CORNERS = slow fast, then OpenSTA on the routed result with one corner loaded at a time and a 5% derate |
 | array (`signoff/cdac.toml`) | the extracted array with its drivers, the sampler and the comparator as loads: the bridge error read statically at each of the 16 trim codes, then every group's step at the code nearest zero error against its binary share of the 16 Cu group's step |
@@ -219,10 +230,11 @@ The benches, their rows and the last results are described in `doc/crossings.md`
 | Bench | What it runs |
 |---|---|
 | sampler_hold | end of sampling at -0.68, 0 and +0.68 V, held step, sampling gain and the order of the gates |
-| sampler_droop | 0.76 V and 0.68 V held for ten clocks with the comparator idle, then 0.76 V with it deciding |
-| sampler_settle | full-scale input swaps sampled for two clocks, then one clock of top-plate reset through the inner gates |
+| sampler_droop | 0.76 V and 0.68 V held for ten clocks with the comparator idle, then 0.76 V and 0.40 V with it deciding |
+| sampler_track | a 21.6 kHz full-scale differential sine sampled on 16 coherent phases through the controller's buffers, held error after the best-fit gain, delay and offset, and the delay's growth with the input for the model |
+| sampler_settle | full-scale input swaps sampled for two clocks, then one clock of top-plate reset through the inner gates, and the largest voltage across any device of the bootstrapped switches |
 | comparator_decision | decision time of a 0.2 mV input at 0.45, 0.6 and 0.75 V common mode, reset state, power and kickback |
-| cdac_lsb_range | LSB-side nodes in the calibration pattern with every residue move one way, trim codes 0 and 15 |
+| cdac_lsb_range | LSB-side nodes in both calibration polarities with every residue move one way, the single-sided ones under nhold, trim codes 0 and 15 |
 | drivers_settle | moves of groups 9, 8 and 4 and the return to Vcm, error left at the comparator edge |
 
 ### Planted faults
@@ -248,7 +260,7 @@ the bridges and the controller in d_cosim take 1 s for 96 clocks, and `linearize
 take about 1.4 s a run.
 
 The sign-off runs every deck with `method=gear reltol=1e-4 abstol=1e-11 vntol=1e-5 chgtol=1e-15` and
-`set xtrtol=7`, and every converter deck has TMAX 10 ns. ngspice lowers trtol from 7 to 1 wherever XSPICE devices
+`set xtrtol=7`. The convert, track, calibration and power decks have TMAX 50 ns and the ripple deck 10 ns. ngspice lowers trtol from 7 to 1 wherever XSPICE devices
 are present, which xtrtol undoes, and the smaller chgtol lets the charge of the few-fF latch and buffer nodes
 limit their own step. The failure note "Whole-converter runs stopped at clock edges with NaN" gives the reason.
 
@@ -281,7 +293,8 @@ with one change from the setting before.
 xtrtol 7 alone saves a quarter of the iterations, but it stopped the convert run at typical. chgtol 1e-15 takes
 the saving back on the small nodes, so the setting after costs what the setting before did. TMAX 50 ns removes the
 points that only the 10 ns limit placed between edges, 16% of the iterations, but with it the ripple run at
-typical stopped at 52.09 us on the extracted array, so every deck keeps 10 ns. Trapezoidal integration and
+typical stopped at 52.09 us on the extracted array, so the ripple deck keeps 10 ns. The other converter decks
+finished at every corner they run with 50 ns (table under "CPU time of CI"). Trapezoidal integration and
 reltol 1e-3 also save a fifth to a quarter and are not used. Trapezoidal integration stopped the ripple run at
 slow_cold before, and reltol 1e-3 accepts a Newton solution once its iterates agree within 0.6 mV on a 0.6 V
 node (0.4 LSB) and loosens every truncation tolerance tenfold. Saving every node costs 16%, so a deck saves only
@@ -305,5 +318,36 @@ fast_hot and both ripple rows at typical and slow_cold finished as well. A clock
 
 To price a setting of your own, copy the deck under `build/`, add `rusage all` after `run`, and run it with
 `signoff sim` on a copy of the configuration with other `[spice]` options.
+
+#### CPU time of CI
+
+Each price below comes from a copy of the deck under `build/` with `rusage all` after `run`, run with
+`signoff sim CONFIG DECK --corner C -j 1` on 2026-12-25 while other runs shared the machine, so seconds vary by
+about 10%. The converter decks ran with the first sampler and comparator.
+
+| Deck | Corner | TMAX | Clocks | Newton iterations | Points accepted / rejected | CPU s | s a clock |
+|---|---|---|---|---|---|---|---|
+| convert | typical | 10 ns | 96 | 165,211 | 42,700 / 10,746 | 412 | 4.29 |
+| convert | typical | 50 ns | 96 | 140,482 | 29,848 / 10,822 | 360 | 3.75 |
+| convert | slow_cold | 50 ns | 96 | 139,833 | 29,778 / 10,607 | 342 | 3.56 |
+| convert | fast_hot | 50 ns | 96 | 142,550 | 29,958 / 11,455 | 331 | 3.44 |
+| convert | typical | 100 ns | 96 | 137,772 | 28,340 / 10,857 | 324 | 3.38 |
+| track | typical | 50 ns | 204 | 301,986 | 64,249 / 23,214 | 710 | 3.48 |
+| calibration, 10 samples and 2 skewed cases | typical | 50 ns | 12 x 48 | 66,115 to 69,885 a run | | 1,943 in all | 3.37 |
+| power transient | typical | 50 ns | 96 | 139,986 | 29,735 / 10,779 | 346 | 3.60 |
+| ripple, one mismatch sample | typical | 10 ns | 192 | | | 857 | 4.46 |
+
+TMAX 50 ns cuts 15% of the iterations and 13% of the time, and gave the same codes and figures as 10 ns at every
+corner (codes 88, 343, 586, 955 at typical, 89, 344, 585, 954 at slow_cold and 87, 343, 586, 956 at fast_hot).
+TMAX 100 ns cuts only 1.9% more iterations and is not used.
+
+The array bench moved every group at all 16 trim codes, which cost 7.5 minutes of CPU at typical. Every group
+now moves only at codes 5 to 10, around the code nearest zero bridge error (8 at typical and slow_cold, 7 at
+fast_hot), and the other segments move the 1 Cu group alone, which scales their bridge error. The run at typical
+took 3.7 minutes and gave the same bridge errors and weights to 0.001 LSB, and the planted fault
+drivers_unmirrored still read -64.0 LSB. If the code nearest zero error ever falls outside 5 to 10, the figure
+script stops, because the weights were not read there. The comparator bench's offset search ends 80 ns after the
+clock edge (14 s at fast_hot in place of about 100 s), and the six ripple phases run only for the row
+comparator_ripple, on its ten mismatch samples at typical.
 
 The design review of the plan is in `doc/design_review.rst`, and the design failures met are in `doc/failures/`.

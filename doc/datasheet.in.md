@@ -21,7 +21,7 @@ The input is sampled on the top plates of a split cap_cmim array with Vcm-based 
 
 | Block | Source | Description |
 |---|---|---|
-| sampler | cells/sampler.spice | T-switch a side, inner gate opens first, midpoint tie to Vcm |
+| sampler | cells/sampler.spice | T-switch a side of two bootstrapped NMOS switches, inner switch opens first, midpoint tie to Vcm |
 | cdac | cells/cdac.spice, layout/cdac.py | split array, 16 Cu MSB side and 16 Cu LSB side with dummy, bridge, 4-bit trim, LSB-node reset |
 | drivers | cells/drivers.spice | three-level bottom-plate drivers, hold gating of single-sided calibration moves |
 | comparator | cells/comparator.spice | StrongARM, output inverters, SR-NOR latch with a defined state in reset |
@@ -95,6 +95,8 @@ The model's figures come from its parameters of the same run at typical.
 **Clock.** Supply a 576 kHz clock with 50% duty. The comparator evaluates in the low half of the clock, so a shorter low phase eats the comparator's decision margin.
 
 **Reset.** Hold rst_n low for at least one clock after the supply and references are up. The release is synchronised, calibration takes 45 clocks, and the first valid comes 12 clocks after cal_done. A reset in the middle of a calibration or conversion restarts the calibration.
+
+**Input bandwidth.** Drive each input through at most 1 kOhm. The sampler tracks a full-scale differential sine near 20 kHz to within a few hundredths of an LSB after the best-fit gain and delay (row sampler_track), and the model's SNDR at 20.03 kHz is in the table.
 
 **Input.** Keep the differential input inside the span, which the model bench reads from the array's weights: 1.52 V peak-to-peak differential (about +/-0.76 V) at every corner in the run named above. Codes saturate at 0 and 1023 beyond it and never wrap.
 

@@ -1,22 +1,23 @@
 # Tail-width slip no longer caught by the noise row
 
 ## What failed
-The planted fault that entered the comparator's tail ten times too wide was caught by comparator_noise in the
-first comparator (0.28 to 0.71 mV rms at typical). On the comparator with the narrow input pair, a tail of 3 um
-in place of 0.3 um moved the .noise estimate only from 0.452 to 0.487 mV rms at fast_hot, from 0.357 to
-0.392 mV at typical and from 0.292 to 0.318 mV at slow_cold (the comparator deck without its offset search,
-through a copy of the sign-off configuration on a patched copy of the project, 2026-12-25). Every figure stays
-below the 0.5 mV limit.
+The planted fault comparator_tail_width enters the comparator's tail 5 um wide in place of 0.5 um. On the first
+comparator bench, whose clock came through 100 Ohm with 5 ns edges, it shrank the integration window from
+1.35 ns to 0.09 ns and raised the .noise estimate from 0.28 to 0.71 mV rms at typical, so the row
+comparator_noise caught it. The comparator bench now drives the clock through the controller's output buffer
+(sg13g2_buf_1), as the converter does, and ends each offset step 80 ns after the edge. In the CI run of commit
+9546964 the slip raised the estimate only from 0.334 to 0.354 mV rms at typical, from 0.280 to 0.299 mV at
+slow_cold and from 0.407 to 0.423 mV at fast_hot, and the sign-off's fault check reported that no item of
+comparator_noise went from pass to fail.
 
 ## Cause
-The 0.4 um by 3.5 um pair, not the tail, limits the integration current once the tail is strong. A ten times
-wider tail only halves the integration window (6.6 ns to 4.5 ns at fast_hot), and in that range the noise
-estimate changes with about the fourth root of the current. Tails of 0.15 um by 2 um to 0.15 um by 8 um with
-3 um to 4 um integration capacitors gave the same picture: the ten times wider tail raised the noise by 6 to 14
-percent, and the one design whose slipped tail crossed 0.5 mV (0.15 um by 2 um with 3 um capacitors, 0.551 mV)
-read 0.486 mV without the slip, a weaker design than the one kept.
+The window is measured from the clock's crossing of vdd/2 at the comparator, and the buffer's sharp edge
+starts the tail at full drive. The 0.5 um tail already reaches the pair's current limit within the window, so a
+tail ten times wider only halves the window (0.95 to 0.42 ns at typical), and the noise estimate grows with
+about the fourth root of the current.
 
 ## Fix
-The planted fault is now a slipped decimal point on the length of one integration capacitor (0.4 um in place of
-4 um). The shorter window on that side raises the estimate to 0.626 mV at fast_hot and 0.521 mV at typical (the
-same deck without its offset search), so the row comparator_noise catches it.
+None that keeps the bench as the converter drives the comparator. The fault stays in the configuration and in
+the list of open items as a miss. A comparator whose pair rather than its tail limits the current (attempt 5 in
+"Comparator gate current: attempts") showed the same insensitivity, and there a slip of the integration
+capacitor's side was caught in its place.
