@@ -21,8 +21,8 @@ difference. The datasheet, with the electrical table of the last CI run and the 
 
 ## Results
 
-The figures below come from the CI run of commit 7cddf79 on 2026-12-25 (`bash .ci/run` in a clean clone with an
-empty HOME, which ran `signoff run` on `signoff/adc.toml` and `signoff/cdac.toml`). In every bench of the
+The figures below come from the CI run of commit 9319426 on 2026-12-26 (`bash .ci/run` in a clean clone with
+an empty HOME, which ran `signoff run` on `signoff/adc.toml` and `signoff/cdac.toml`). In every bench of the
 converter the array is the netlist extracted from the drawn `cdac`, and the sampler, drivers and comparator are
 transistor schematics with estimated wire loads. The sign-off's table calls such a row "on the schematic", because
 those blocks are not drawn. The array's own row is judged on the extracted array alone with its loads. The model's
@@ -31,61 +31,98 @@ rows come from the real-number model with parameters that the same bench took fr
 
 | Row | Limit | Result | Where | Source |
 |---|---|---|---|---|
-| conversion_typical (error against the best-fit sine) | at most 2 LSB | 0.77 LSB | typical | extracted array |
+| conversion_typical (error against the best-fit sine) | at most 2 LSB | 0.73 LSB | typical | extracted array |
 | conversion (four conversions complete, in order, none saturated) | 1 | 1 | every corner | extracted array |
-| linearity (worst distance from the best-fit line) | at most 2 LSB | 0.56 LSB | typical (slow_cold 0.19, fast_hot 0.36) | extracted array |
-| gain_error | reported | 4.8 to 5.3 % | every corner | extracted array |
-| offset_error | reported | -0.06 to +0.03 LSB | every corner | extracted array |
+| linearity (worst distance from the best-fit line) | at most 2 LSB | 0.81 LSB | fast_hot (typical 0.19, slow_cold 0.36) | extracted array |
+| gain_error | reported | 4.4 to 4.9 % | every corner | extracted array |
+| offset_error | reported | -0.37 to +0.22 LSB | every corner | extracted array |
 | calibration_time | at most 48 clocks | 45.25 clocks | every corner | extracted array |
-| bridge_error (10 mismatch samples) | within 1 LSB | +0.008 to +0.109 LSB | typical | extracted array |
-| supply_ripple (mean code shift, inputs spread over one LSB) | at most 1 LSB | 0 LSB | every corner | extracted array |
-| comparator_noise | at most 0.5 mV rms | 0.31 mV rms | fast_hot (typical 0.28, slow_cold 0.23) | schematic, .noise estimate |
-| comparator_offset (sigma of 10 samples) | reported | 5.9 mV | typical | schematic |
-| power | at most 8 uW | 3.73 uW | typical | extracted array and routed controller |
-| power_stretch | at most 4 uW (stretch) | 3.73 uW | typical | extracted array and routed controller |
-| model_agreement (largest code difference on the four inputs) | at most 1 LSB | 0 LSB (fast_hot 1 LSB) | every corner | model and extracted array |
-| model_sndr (sine at -0.5 dB of the span) | at least 57 dB (stretch) | 57.6 to 58.6 dB | every corner | model |
-| model_dnl, model_inl | reported | 0.34 to 0.67 LSB, 0.63 to 0.91 LSB | every corner | model |
+| bridge_error (10 mismatch samples) | within 1 LSB | -0.030 to +0.117 LSB | typical | extracted array |
+| supply_ripple (mean code shift, inputs spread over one LSB) | at most 1 LSB | 0.17 LSB | slow_cold (typical and fast_hot 0) | extracted array |
+| comparator_noise | at most 0.5 mV rms | 0.41 mV rms | fast_hot (typical 0.33, slow_cold 0.28) | schematic, .noise estimate |
+| comparator_offset (sigma of 10 samples) | reported | 4.7 mV | typical | schematic |
+| power | at most 8 uW | 3.75 uW | typical | extracted array and routed controller |
+| power_stretch | at most 4 uW (stretch) | 3.75 uW | typical | extracted array and routed controller |
+| model_agreement (largest code difference on the four inputs) | at most 1 LSB | 1 LSB | slow_cold and fast_hot (typical 0) | every corner | model and extracted array |
+| model_sndr (sine of 401 cycles of 4096 at -0.5 dB of the span) | at least 57 dB (stretch) | 54.95 dB, below the stretch limit | fast_hot (typical 57.87, slow_cold 57.29) | model |
+| model_dnl, model_inl | reported | 0.45 to 0.75 LSB, 0.76 to 1.35 LSB | every corner | model |
 | logic_bench (failed checks of the model's logic bench) | 0 | 0 of 316 | typical | model and RTL |
 | logic_reset (X or Z after 24 seeded resets in Icarus) | 0 | 0 | typical | model and RTL |
 | flow_violations | 0 | 0 | slow and fast | routed controller |
 | flow_setup_slack, flow_hold_slack (5% derate) | at least 0 ns | 18.32 ns, 0.102 ns | slow and fast | routed controller |
 | array_weights (worst group weight error at the best trim code) | within 1 LSB | 0.24 LSB | slow_cold (typical 0.17, fast_hot 0.19) | extracted array |
 
-The rows of the project's own, from the block benches and the trim loop, came out as follows in the same run.
+The rows of the project's own, from the block benches, the trim loop and the model, came out as follows in the
+same run.
 
 | Row | Limit | Result | Where |
 |---|---|---|---|
 | bridge_error_skewed_large (bridge 15% large, +40 mV) | within 1 LSB | -0.239 LSB | typical |
-| bridge_error_skewed_small (bridge 15% small, -40 mV) | within 1 LSB | -0.192 LSB | typical |
-| supply_ripple_zero (zero-amplitude check of the bench) | 0 LSB | 0 LSB | typical |
-| sampler_gate_order | at least 0 ns | 0.58 ns | fast_hot (slow_cold 0.80) |
-| sampler_gain | reported | 1.0020 to 1.0035 | every corner |
-| sampler_droop | at most 0.25 LSB | missed: 0.35 LSB | fast_hot (typical 0.04, slow_cold 0.004) |
-| sampler_droop_low_supply | at most 0.25 LSB | missed: 0.34 LSB | fast_hot at 1.08 V |
-| comparator_residual | at most 0.25 LSB | missed: 1.08 LSB | fast_hot (slow_cold 0.04) |
-| sampler_settle | at most 0.25 LSB | 0.0005 LSB | fast_hot |
+| bridge_error_skewed_small (bridge 15% small, -40 mV) | within 1 LSB | -0.193 LSB | typical |
+| model_sndr_20k (sine of 1709 cycles of 4096, 20.03 kHz) | reported | 55.05 dB | fast_hot (typical 57.84, slow_cold 57.31) |
+| sampler_track (held error of a 21.6 kHz full-scale sine after the best-fit gain and delay) | at most 0.25 LSB | 0.020 LSB | typical (slow_cold 0.013, fast_hot 0.012) |
+| sampler_track_delay, sampler_track_delay_curve | reported | 3.6, 10.8 and 2.3 ns; -0.12, -0.14 and +0.01 ns/V^2 | typical, slow_cold, fast_hot |
+| sampler_gate_order | at least 0 ns | 1.63 ns | fast_hot (slow_cold 1.86) |
+| sampler_gate_order_lead (s_outer 0.75 ns ahead) | at least 0 ns | 0.91 ns | fast_hot (slow_cold 1.18) |
+| sampler_inner_latency | reported | 0.23 to 0.46 ns | every corner |
+| sampler_gain | reported | 0.99997 to 1.0006 | every corner |
+| sampler_droop | at most 0.25 LSB | missed: 0.294 LSB | fast_hot (typical 0.032, slow_cold 0.001) |
+| sampler_droop_low_supply | at most 0.25 LSB | 0.249 LSB | fast_hot at 1.08 V |
+| comparator_residual | at most 0.25 LSB | missed: 1.07 LSB | fast_hot (slow_cold 0.04) |
+| sampler_settle | at most 0.25 LSB | 0.0026 LSB | fast_hot |
 | sampler_reset | at most 0.25 LSB | 0 LSB | every corner |
+| sampler_stress | at most 1.32 V | missed: 1.409 V | fast_hot |
+| sampler_stress_bulk | reported | 2.10 V | fast_hot |
+| comparator_ripple (offset shift under 30 mV of supply ripple, 10 samples) | within 0.78 mV | -0.039 to +0.039 mV | typical |
 | comparator_decision | at most 868 ns | 7.2 ns | slow_cold |
-| cdac_lsb_low, cdac_lsb_high | 0.2 to 1.0 V | 0.212 to 0.989 V | every corner |
-| drivers_settle | at most 0.1 LSB | 0.020 LSB | fast_hot |
+| cdac_lsb_low, cdac_lsb_high (every residue move one way) | 0.2 to 1.0 V | missed: 0.1952 and 1.0049 V | fast_hot (every corner misses by about 5 mV) |
+| drivers_settle | at most 0.1 LSB | 0.016 LSB | fast_hot |
 
-The three missed rows come from gate tunnelling current of the comparator's input pair into the held top plates
-at fast_hot. Three attempts at a comparator that avoids it are recorded in
-`doc/failures/comparator-gate-current-attempts.md`, and none was kept, so the rows stand in `signoff/pending`.
-The power stretch goal is met with 0.27 uW to spare. The routed controller takes 3.60 uW of the 3.73 uW (register
-internal power 1.68 uW, clock tree 0.86 uW, combinational 0.86 uW, register outputs 0.04 uW, leakage 0.15 uW) and
-the analog blocks with the reference charge 0.138 uW. The clock tree is built from sg13g2_buf_2 and sg13g2_buf_4
-only.
+The ripple checks outside CI gave no code shift: `make ripple-zero` read 0 LSB at typical, and `make
+ripple-mismatch` read 0 LSB on mismatch samples 1 and 2 at typical (codes 505/506 and 509/510 with and without
+ripple). Both ran on 2026-12-25 with the first sampler, before the bootstrapped one was merged, and were not run
+again.
 
-The four DC inputs of the convert bench at typical (-630, -250, +110 and +660 mV) gave codes 88, 343, 586 and 955,
-and the model without its noise gave the same codes at typical and slow_cold. At fast_hot the transistors gave 87
-and 956 at the outer inputs where the model gave 86 and 957, one code each, which the model's row allows exactly.
-The model has no droop of the held top plates, which the transistors show at fast_hot (sampler_droop).
+The sampler now bootstraps both series switches, so its resistance no longer follows the signal. The tracking
+error of a full-scale 21.6 kHz sine fell from 2.5 LSB at slow_cold with the transmission gates to a few hundredths
+of an LSB at every corner. A bootstrapped device sees up to 1.409 V between two terminals for well under 0.1 ns
+at fast_hot, when tracking starts onto a plate that still holds the previous sample, which misses the row
+sampler_stress. The failure note "Sampler tracking and the bootstrapped switches" gives every attempt.
 
-`signoff run signoff/adc.toml` took 2450 s and `signoff run signoff/cdac.toml` took 879 s, so the whole CI
-run took 56 minutes (3344 s), against an aim of 30. The model bench adds a converter run and a run of the array
-at each corner, and the controller's flow runs twice, once for its timing and once for the power report.
+The comparator is the first one. A comparator that ends its evaluation once the output latch holds the decision,
+with a narrow input pair parked one diode below vdd while idle, met sampler_droop, sampler_droop_low_supply and
+comparator_residual on the droop bench (0.147 LSB, 0.234 LSB and 0.0011 LSB at fast_hot), but every
+whole-converter run with it stopped with "timestep too small" near a slow decision, so it was withdrawn. With the
+first comparator the droop at fast_hot is 0.294 LSB and each decision takes 1.07 LSB, and both rows stand in
+`signoff/pending` with six recorded attempts (`doc/failures/comparator-gate-current-attempts.md`). The bootstrapped
+sampler halved its own share of the droop, which brings sampler_droop_low_supply within its limit by 0.001 LSB.
+
+cdac_lsb_range now drives every residue move of the calibration one way, including the single-sided group 1 move
+and the held groups 6 and 5. The LSB-side node then leaves the 0.2 to 1.0 V range by about 5 mV at trim code 0
+in both polarities, at every corner. No design change has been tried for it, and both rows stand in
+`signoff/pending` (`doc/failures/calibration-node-range-every-move.md`).
+
+The four DC inputs of the convert bench (-630, -250, +110 and +660 mV) gave codes 89, 344, 585 and 954 at
+typical, 90, 344, 585 and 952 at slow_cold and 89, 343, 586 and 955 at fast_hot. The model without its noise
+gave the same codes at typical, 90, 345, 585 and 953 at slow_cold and 89, 344, 586 and 954 at fast_hot, one code
+apart at most, which the row allows. The model now samples one tracking delay late and loses charge from the held
+plates, idle and in each decision, with both terms taken from the block benches at the corner (`model/README.md`).
+At fast_hot the loss a decision that the droop bench reads from the first comparator (1.07 LSB at 0.76 V)
+compresses the model's outer codes by one code more than the transistors show, and with half of it the model gave
+the transistors' codes exactly (a run of the same model program on the same parameter file with that one value
+changed, 2026-12-25). The same loss takes the model's SNDR at fast_hot to 54.95 dB, below the 57 dB stretch limit,
+where the model without holding terms gave 57.6 dB. The 20.03 kHz sine gives the same SNDR as the 4.70 kHz one
+within 0.1 dB at every corner, because the bootstrapped sampler's delay hardly follows the signal.
+
+`signoff run signoff/adc.toml` took 2347 s of wall time and 15,450 s of CPU, and `signoff run signoff/cdac.toml` took
+991 s and 2,653 s of CPU, side by side. The whole CI run took 2380 s (40 minutes) of wall time and 18,136 s
+(5.04 hours) of CPU time, against the aim of 30 minutes and the limit of 4 hours of CPU, so a machine of two
+cores would not finish it within a landing's two hours. Block benches of the crossings ran at the lowest priority
+beside it on the same machine, which raised both times by an amount that was not measured. The levers taken
+(the zero-amplitude ripple run out of CI, TMAX 50 ns, the shorter array and comparator benches) are priced under
+"Simulation cost". The largest costs left are the three ripple runs at TMAX 10 ns, the twelve calibration runs,
+the twelve array runs of `signoff/cdac.toml` with its two faults, and the model bench's own converter run and
+Icarus run at each corner.
 
 Everything not yet met is listed, with its reason, in `signoff/pending`.
 

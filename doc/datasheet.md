@@ -21,7 +21,7 @@ The input is sampled on the top plates of a split cap_cmim array with Vcm-based 
 
 | Block | Source | Description |
 |---|---|---|
-| sampler | cells/sampler.spice | T-switch a side, inner gate opens first, midpoint tie to Vcm |
+| sampler | cells/sampler.spice | T-switch a side of two bootstrapped NMOS switches, inner switch opens first, midpoint tie to Vcm |
 | cdac | cells/cdac.spice, layout/cdac.py | split array, 16 Cu MSB side and 16 Cu LSB side with dummy, bridge, 4-bit trim, LSB-node reset |
 | drivers | cells/drivers.spice | three-level bottom-plate drivers, hold gating of single-sided calibration moves |
 | comparator | cells/comparator.spice | StrongARM, output inverters, SR-NOR latch with a defined state in reset |
@@ -68,89 +68,109 @@ Calibration starts when rst_n is released and needs no action from you. Each pas
 
 ## Electrical characteristics
 
-The table holds every row of the specification and of the project's own block checks, at every corner where it is judged, from the CI run of commit 7cddf79 on 2026-12-25. Corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, passives wcs) and fast_hot (ff, 1.32 V, 70 C, passives bcs). References come from the bench through 1 kOhm, the clock through 100 Ohm, the input through 1 kOhm a side. Mismatch rows give the worst of their fixed-seed samples. The margin is the distance to the nearest limit, positive inside it. Source names what was simulated: the transistors with the extracted array, a block's schematic, the real-number model, or the routed controller. The noise figures of clocked circuits are estimates from .noise, because ngspice has no periodic noise analysis.
+The table holds every row of the specification and of the project's own block checks, at every corner where it is judged, from the CI run of 9319426. Corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, passives wcs) and fast_hot (ff, 1.32 V, 70 C, passives bcs). References come from the bench through 1 kOhm, the clock through 100 Ohm, the input through 1 kOhm a side. Mismatch rows give the worst of their fixed-seed samples. The margin is the distance to the nearest limit, positive inside it. Source names what was simulated: the transistors with the extracted array, a block's schematic, the real-number model, or the routed controller. The noise figures of clocked circuits are estimates from .noise, because ngspice has no periodic noise analysis.
 
 | Row | Corner | Value | Unit | Limit | Margin | Source | Status |
 |---|---|---|---|---|---|---|---|
-| conversion_typical | typical | 0.769 | LSB | at most 2 | 1.231 | transistors with the extracted array | met |
+| conversion_typical | typical | 0.73 | LSB | at most 2 | 1.27 | transistors with the extracted array | met |
 | conversion | typical | 1 |  | at least 1 | 0 | transistors with the extracted array | met |
 | conversion | slow_cold | 1 |  | at least 1 | 0 | transistors with the extracted array | met |
 | conversion | fast_hot | 1 |  | at least 1 | 0 | transistors with the extracted array | met |
-| linearity | typical | 0.56 | LSB | at most 2 | 1.44 | transistors with the extracted array | met |
-| linearity | slow_cold | 0.189 | LSB | at most 2 | 1.811 | transistors with the extracted array | met |
-| linearity | fast_hot | 0.364 | LSB | at most 2 | 1.636 | transistors with the extracted array | met |
-| gain_error | typical | 5.045 | % | reported |  | transistors with the extracted array | reported |
-| gain_error | slow_cold | 4.76 | % | reported |  | transistors with the extracted array | reported |
-| gain_error | fast_hot | 5.268 | % | reported |  | transistors with the extracted array | reported |
-| offset_error | typical | -0.012 | LSB | reported |  | transistors with the extracted array | reported |
-| offset_error | slow_cold | -0.062 | LSB | reported |  | transistors with the extracted array | reported |
-| offset_error | fast_hot | 0.027 | LSB | reported |  | transistors with the extracted array | reported |
+| linearity | typical | 0.189 | LSB | at most 2 | 1.811 | transistors with the extracted array | met |
+| linearity | slow_cold | 0.362 | LSB | at most 2 | 1.638 | transistors with the extracted array | met |
+| linearity | fast_hot | 0.814 | LSB | at most 2 | 1.186 | transistors with the extracted array | met |
+| gain_error | typical | 4.76 | % | reported |  | transistors with the extracted array | reported |
+| gain_error | slow_cold | 4.418 | % | reported |  | transistors with the extracted array | reported |
+| gain_error | fast_hot | 4.941 | % | reported |  | transistors with the extracted array | reported |
+| offset_error | typical | -0.062 | LSB | reported |  | transistors with the extracted array | reported |
+| offset_error | slow_cold | -0.372 | LSB | reported |  | transistors with the extracted array | reported |
+| offset_error | fast_hot | 0.22 | LSB | reported |  | transistors with the extracted array | reported |
 | calibration_time | typical | 45.25 | clocks | at most 48 | 2.749 | transistors with the extracted array | met |
 | calibration_time | slow_cold | 45.25 | clocks | at most 48 | 2.749 | transistors with the extracted array | met |
 | calibration_time | fast_hot | 45.25 | clocks | at most 48 | 2.749 | transistors with the extracted array | met |
-| bridge_error | typical, worst of 10 samples | 0.109 | LSB | -1 to 1 | 0.891 | transistors with the extracted array | met |
+| bridge_error | typical, worst of 10 samples | 0.117 | LSB | -1 to 1 | 0.883 | transistors with the extracted array | met |
 | supply_ripple | typical | 0 | LSB | at most 1 | 1 | transistors with the extracted array | met |
-| supply_ripple | slow_cold | 0 | LSB | at most 1 | 1 | transistors with the extracted array | met |
+| supply_ripple | slow_cold | 0.1667 | LSB | at most 1 | 0.8333 | transistors with the extracted array | met |
 | supply_ripple | fast_hot | 0 | LSB | at most 1 | 1 | transistors with the extracted array | met |
-| comparator_noise | typical | 0.2827 | mV rms | at most 0.5 | 0.2173 | schematic | met |
-| comparator_noise | slow_cold | 0.2327 | mV rms | at most 0.5 | 0.2673 | schematic | met |
-| comparator_noise | fast_hot | 0.3139 | mV rms | at most 0.5 | 0.1861 | schematic | met |
-| comparator_offset | typical, sigma of 10 samples | 5.928 | mV | reported |  | schematic | reported |
-| power | typical | 3.734 | uW | at most 8 | 4.266 | extracted array and routed controller | met |
-| power_stretch | typical | 3.734 | uW | at most 4 | 0.266 | extracted array and routed controller | met (stretch) |
+| comparator_noise | typical | 0.334 | mV rms | at most 0.5 | 0.166 | schematic | met |
+| comparator_noise | slow_cold | 0.2799 | mV rms | at most 0.5 | 0.2201 | schematic | met |
+| comparator_noise | fast_hot | 0.407 | mV rms | at most 0.5 | 0.09301 | schematic | met |
+| comparator_offset | typical, sigma of 10 samples | 4.703 | mV | reported |  | schematic | reported |
+| power | typical | 3.75 | uW | at most 8 | 4.25 | extracted array and routed controller | met |
+| power_stretch | typical | 3.75 | uW | at most 4 | 0.25 | extracted array and routed controller | met (stretch) |
 | model_agreement | typical | 0 | LSB | at most 1 | 1 | model | met |
-| model_agreement | slow_cold | 0 | LSB | at most 1 | 1 | model | met |
+| model_agreement | slow_cold | 1 | LSB | at most 1 | 0 | model | met |
 | model_agreement | fast_hot | 1 | LSB | at most 1 | 0 | model | met |
-| model_sndr | typical | 58.6 | dB | at least 57 | 1.6 | model | met (stretch) |
-| model_sndr | slow_cold | 57.56 | dB | at least 57 | 0.56 | model | met (stretch) |
-| model_sndr | fast_hot | 57.92 | dB | at least 57 | 0.92 | model | met (stretch) |
-| model_dnl | typical | 0.406 | LSB | reported |  | model | reported |
-| model_dnl | slow_cold | 0.672 | LSB | reported |  | model | reported |
-| model_dnl | fast_hot | 0.344 | LSB | reported |  | model | reported |
-| model_inl | typical | 0.631 | LSB | reported |  | model | reported |
-| model_inl | slow_cold | 0.906 | LSB | reported |  | model | reported |
-| model_inl | fast_hot | 0.648 | LSB | reported |  | model | reported |
+| model_sndr | typical | 57.87 | dB | at least 57 | 0.87 | model | met (stretch) |
+| model_sndr | slow_cold | 57.29 | dB | at least 57 | 0.29 | model | met (stretch) |
+| model_sndr | fast_hot | 54.95 | dB | at least 57 | -2.05 | model | missed (stretch) |
+| model_dnl | typical | 0.453 | LSB | reported |  | model | reported |
+| model_dnl | slow_cold | 0.734 | LSB | reported |  | model | reported |
+| model_dnl | fast_hot | 0.751 | LSB | reported |  | model | reported |
+| model_inl | typical | 0.757 | LSB | reported |  | model | reported |
+| model_inl | slow_cold | 0.918 | LSB | reported |  | model | reported |
+| model_inl | fast_hot | 1.352 | LSB | reported |  | model | reported |
 | logic_bench | logic simulation | 0 |  | at most 0 | 0 | model and RTL | met |
 | logic_reset | logic simulation | 0 |  | at most 0 | 0 | model and RTL | met |
 | flow_violations | flow's slow and fast, 5% derate | 0 |  | at most 0 | 0 | routed controller | met |
 | flow_setup_slack | flow's slow and fast, 5% derate | 18.32 | ns | at least 0 | 18.32 | routed controller | met |
 | flow_hold_slack | flow's slow and fast, 5% derate | 0.102 | ns | at least 0 | 0.102 | routed controller | met |
+| model_sndr_20k | typical | 57.84 | dB | reported |  | model | reported |
+| model_sndr_20k | slow_cold | 57.31 | dB | reported |  | model | reported |
+| model_sndr_20k | fast_hot | 55.05 | dB | reported |  | model | reported |
 | bridge_error_skewed_large | typical bridge_skew=0.15 offset_mv=40 | -0.239 | LSB | -1 to 1 | 0.761 | transistors with the extracted array | met |
-| bridge_error_skewed_small | typical bridge_skew=-0.15 offset_mv=-40 | -0.192 | LSB | -1 to 1 | 0.808 | transistors with the extracted array | met |
-| supply_ripple_zero | typical ripple_pp=0 | 0 | LSB | at most 0 | 0 | transistors with the extracted array | met |
-| sampler_gate_order | typical | 0.637 | ns | at least 0 | 0.637 | transistors with the extracted array | met |
-| sampler_gate_order | slow_cold | 0.797 | ns | at least 0 | 0.797 | transistors with the extracted array | met |
-| sampler_gate_order | fast_hot | 0.584 | ns | at least 0 | 0.584 | transistors with the extracted array | met |
-| sampler_gain | typical | 1.003 |  | reported |  | transistors with the extracted array | reported |
-| sampler_gain | slow_cold | 1.002 |  | reported |  | transistors with the extracted array | reported |
-| sampler_gain | fast_hot | 1.003 |  | reported |  | transistors with the extracted array | reported |
-| sampler_droop | typical | 0.03789 | LSB | at most 0.25 | 0.2121 | transistors with the extracted array | met |
-| sampler_droop | slow_cold | 0.003904 | LSB | at most 0.25 | 0.2461 | transistors with the extracted array | met |
-| sampler_droop | fast_hot | 0.3492 | LSB | at most 0.25 | -0.09925 | transistors with the extracted array | missed |
-| sampler_droop_low_supply | fast_hot vdd=1.08 | 0.3373 | LSB | at most 0.25 | -0.08734 | transistors with the extracted array | missed |
-| comparator_residual | typical | 0.2058 | LSB | at most 0.25 | 0.04423 | transistors with the extracted array | met |
-| comparator_residual | slow_cold | 0.04093 | LSB | at most 0.25 | 0.2091 | transistors with the extracted array | met |
-| comparator_residual | fast_hot | 1.078 | LSB | at most 0.25 | -0.8275 | transistors with the extracted array | missed |
+| bridge_error_skewed_small | typical bridge_skew=-0.15 offset_mv=-40 | -0.193 | LSB | -1 to 1 | 0.807 | transistors with the extracted array | met |
+| sampler_gate_order | typical | 1.634 | ns | at least 0 | 1.634 | transistors with the extracted array | met |
+| sampler_gate_order | slow_cold | 1.86 | ns | at least 0 | 1.86 | transistors with the extracted array | met |
+| sampler_gate_order | fast_hot | 1.627 | ns | at least 0 | 1.627 | transistors with the extracted array | met |
+| sampler_gate_order_lead | typical outer_lead=0.75n | 0.935 | ns | at least 0 | 0.935 | transistors with the extracted array | met |
+| sampler_gate_order_lead | slow_cold outer_lead=0.75n | 1.183 | ns | at least 0 | 1.183 | transistors with the extracted array | met |
+| sampler_gate_order_lead | fast_hot outer_lead=0.75n | 0.913 | ns | at least 0 | 0.913 | transistors with the extracted array | met |
+| sampler_inner_latency | typical | 0.301 | ns | reported |  | transistors with the extracted array | reported |
+| sampler_inner_latency | slow_cold | 0.461 | ns | reported |  | transistors with the extracted array | reported |
+| sampler_inner_latency | fast_hot | 0.225 | ns | reported |  | transistors with the extracted array | reported |
+| sampler_gain | typical | 1 |  | reported |  | transistors with the extracted array | reported |
+| sampler_gain | slow_cold | 1 |  | reported |  | transistors with the extracted array | reported |
+| sampler_gain | fast_hot | 1.001 |  | reported |  | transistors with the extracted array | reported |
+| sampler_droop | typical | 0.03187 | LSB | at most 0.25 | 0.2181 | transistors with the extracted array | met |
+| sampler_droop | slow_cold | 0.001216 | LSB | at most 0.25 | 0.2488 | transistors with the extracted array | met |
+| sampler_droop | fast_hot | 0.2942 | LSB | at most 0.25 | -0.04421 | transistors with the extracted array | missed |
+| sampler_droop_low_supply | fast_hot vdd=1.08 | 0.2488 | LSB | at most 0.25 | 0.001232 | transistors with the extracted array | met |
+| comparator_residual | typical | 0.2039 | LSB | at most 0.25 | 0.04606 | transistors with the extracted array | met |
+| comparator_residual | slow_cold | 0.04092 | LSB | at most 0.25 | 0.2091 | transistors with the extracted array | met |
+| comparator_residual | fast_hot | 1.067 | LSB | at most 0.25 | -0.8166 | transistors with the extracted array | missed |
 | sampler_settle | typical | 6.400e-05 | LSB | at most 0.25 | 0.2499 | transistors with the extracted array | met |
 | sampler_settle | slow_cold | 0 | LSB | at most 0.25 | 0.25 | transistors with the extracted array | met |
-| sampler_settle | fast_hot | 5.120e-04 | LSB | at most 0.25 | 0.2495 | transistors with the extracted array | met |
+| sampler_settle | fast_hot | 0.002624 | LSB | at most 0.25 | 0.2474 | transistors with the extracted array | met |
+| sampler_track | typical | 0.0196 | LSB | at most 0.25 | 0.2304 | transistors with the extracted array | met |
+| sampler_track | slow_cold | 0.0129 | LSB | at most 0.25 | 0.2371 | transistors with the extracted array | met |
+| sampler_track | fast_hot | 0.0117 | LSB | at most 0.25 | 0.2383 | transistors with the extracted array | met |
+| sampler_track_delay | typical | 3.6 | ns | reported |  | transistors with the extracted array | reported |
+| sampler_track_delay | slow_cold | 10.84 | ns | reported |  | transistors with the extracted array | reported |
+| sampler_track_delay | fast_hot | 2.311 | ns | reported |  | transistors with the extracted array | reported |
+| sampler_track_delay_curve | typical | -0.123 | ns/V^2 | reported |  | transistors with the extracted array | reported |
+| sampler_track_delay_curve | slow_cold | -0.136 | ns/V^2 | reported |  | transistors with the extracted array | reported |
+| sampler_track_delay_curve | fast_hot | 0.012 | ns/V^2 | reported |  | transistors with the extracted array | reported |
+| sampler_stress | fast_hot | 1.409 | V | at most 1.32 | -0.0893 | transistors with the extracted array | missed |
+| sampler_stress_bulk | fast_hot | 2.103 | V | reported |  | transistors with the extracted array | reported |
 | sampler_reset | typical | 0 | LSB | at most 0.25 | 0.25 | transistors with the extracted array | met |
 | sampler_reset | slow_cold | 0 | LSB | at most 0.25 | 0.25 | transistors with the extracted array | met |
 | sampler_reset | fast_hot | 0 | LSB | at most 0.25 | 0.25 | transistors with the extracted array | met |
+| comparator_ripple | typical ripple_read=1, worst of 10 samples | -0.03907 | mV | -0.78 to 0.78 | 0.7409 | schematic | met |
 | comparator_decision | typical | 4.314 | ns | at most 868 | 863.7 | schematic | met |
 | comparator_decision | slow_cold | 7.195 | ns | at most 868 | 860.8 | schematic | met |
 | comparator_decision | fast_hot | 3.6 | ns | at most 868 | 864.4 | schematic | met |
-| cdac_lsb_low | typical | 0.2118 | V | at least 0.2 | 0.01176 | transistors with the extracted array | met |
-| cdac_lsb_low | slow_cold | 0.2119 | V | at least 0.2 | 0.01193 | transistors with the extracted array | met |
-| cdac_lsb_low | fast_hot | 0.2116 | V | at least 0.2 | 0.01163 | transistors with the extracted array | met |
-| cdac_lsb_high | typical | 0.9884 | V | at most 1 | 0.01156 | transistors with the extracted array | met |
-| cdac_lsb_high | slow_cold | 0.9883 | V | at most 1 | 0.01174 | transistors with the extracted array | met |
-| cdac_lsb_high | fast_hot | 0.9886 | V | at most 1 | 0.0114 | transistors with the extracted array | met |
-| drivers_settle | typical | 0.00256 | LSB | at most 0.1 | 0.09744 | transistors with the extracted array | met |
-| drivers_settle | slow_cold | 9.600e-04 | LSB | at most 0.1 | 0.09904 | transistors with the extracted array | met |
-| drivers_settle | fast_hot | 0.01952 | LSB | at most 0.1 | 0.08048 | transistors with the extracted array | met |
+| cdac_lsb_low | typical | 0.1953 | V | at least 0.2 | -0.004733 | transistors with the extracted array | missed |
+| cdac_lsb_low | slow_cold | 0.1953 | V | at least 0.2 | -0.004658 | transistors with the extracted array | missed |
+| cdac_lsb_low | fast_hot | 0.1952 | V | at least 0.2 | -0.004846 | transistors with the extracted array | missed |
+| cdac_lsb_high | typical | 1.005 | V | at most 1 | -0.004749 | transistors with the extracted array | missed |
+| cdac_lsb_high | slow_cold | 1.005 | V | at most 1 | -0.004699 | transistors with the extracted array | missed |
+| cdac_lsb_high | fast_hot | 1.005 | V | at most 1 | -0.00487 | transistors with the extracted array | missed |
+| drivers_settle | typical | 0.002496 | LSB | at most 0.1 | 0.0975 | transistors with the extracted array | met |
+| drivers_settle | slow_cold | 0.001024 | LSB | at most 0.1 | 0.09898 | transistors with the extracted array | met |
+| drivers_settle | fast_hot | 0.01587 | LSB | at most 0.1 | 0.08413 | transistors with the extracted array | met |
 | array_weights | typical | 0.169 | LSB | -1 to 1 | 0.831 | extracted array | met |
-| array_weights | slow_cold | 0.241 | LSB | -1 to 1 | 0.759 | extracted array | met |
+| array_weights | slow_cold | 0.24 | LSB | -1 to 1 | 0.76 | extracted array | met |
 | array_weights | fast_hot | 0.185 | LSB | -1 to 1 | 0.815 | extracted array | met |
 
 ## Curves
@@ -159,7 +179,7 @@ The model's figures come from its parameters of the same run at typical.
 
 ![DNL and INL of the model after calibration](model_linearity.png)
 
-![Spectrum of the model at -0.5 dB of its span](model_spectrum.png)
+![Spectra of the model at -0.5 dB of its span, at 4.70 kHz and 20.03 kHz](model_spectrum.png)
 
 ![Transistor codes against the model on the four DC inputs](model_agreement.png)
 
@@ -176,6 +196,8 @@ The model's figures come from its parameters of the same run at typical.
 **Clock.** Supply a 576 kHz clock with 50% duty. The comparator evaluates in the low half of the clock, so a shorter low phase eats the comparator's decision margin.
 
 **Reset.** Hold rst_n low for at least one clock after the supply and references are up. The release is synchronised, calibration takes 45 clocks, and the first valid comes 12 clocks after cal_done. A reset in the middle of a calibration or conversion restarts the calibration.
+
+**Input bandwidth.** Drive each input through at most 1 kOhm. The sampler tracks a full-scale differential sine near 20 kHz to within a few hundredths of an LSB after the best-fit gain and delay (row sampler_track), and the model's SNDR at 20.03 kHz is in the table.
 
 **Input.** Keep the differential input inside the span, which the model bench reads from the array's weights: 1.52 V peak-to-peak differential (about +/-0.76 V) at every corner in the run named above. Codes saturate at 0 and 1023 beyond it and never wrap.
 
