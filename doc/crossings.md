@@ -67,37 +67,45 @@ not a comparison with earlier runs.
 
 ## Rows of the block benches
 
+The figures below come from the CI run of commit 9319426 (2026-12-26), with the bootstrapped sampler and the
+first comparator.
+
 | Row | Figure | Limit | typical | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| sampler_gate_order | sampler_hold.gate_order_ns | at least 0 ns | 0.636 | 0.799 | 0.582 |
-| sampler_gain | sampler_hold.hold_gain | reported | 1.0027 | 1.0022 | 1.0035 |
-| sampler_droop | sampler_droop.droop_lsb | at most 0.25 LSB | 0.039 | 0.003 | 0.367, missed |
-| sampler_droop_low_supply | the same at vdd = 1.08 V | at most 0.25 LSB | | | 0.355, missed |
-| comparator_residual | sampler_droop.decision_loss_lsb | at most 0.25 LSB | 0.215 | 0.042 | 1.126, missed |
-| sampler_settle | sampler_settle.settle_lsb | at most 0.25 LSB | 0.00006 | 0 | 0.0005 |
+| sampler_gate_order | sampler_hold.gate_order_ns | at least 0 ns | 1.634 | 1.860 | 1.627 |
+| sampler_gate_order_lead | the same with s_outer 0.75 ns ahead | at least 0 ns | 0.935 | 1.183 | 0.913 |
+| sampler_inner_latency | sampler_hold.inner_latency_ns | reported | 0.301 | 0.461 | 0.225 |
+| sampler_gain | sampler_hold.hold_gain | reported | 1.0002 | 0.99997 | 1.0006 |
+| sampler_track | sampler_track.error_lsb | at most 0.25 LSB | 0.0196 | 0.0129 | 0.0117 |
+| sampler_track_delay | sampler_track.delay_ns | reported | 3.60 | 10.84 | 2.31 |
+| sampler_track_delay_curve | sampler_track.delay_curve_ns_per_v2 | reported | -0.123 | -0.136 | +0.012 |
+| sampler_droop | sampler_droop.droop_lsb | at most 0.25 LSB | 0.032 | 0.0012 | 0.294, missed |
+| sampler_droop_low_supply | the same at vdd = 1.08 V | at most 0.25 LSB | | | 0.249 |
+| comparator_residual | sampler_droop.decision_loss_lsb | at most 0.25 LSB | 0.204 | 0.041 | 1.067, missed |
+| sampler_settle | sampler_settle.settle_lsb | at most 0.25 LSB | 0.00006 | 0 | 0.0026 |
 | sampler_reset | sampler_settle.reset_lsb | at most 0.25 LSB | 0 | 0 | 0 |
-| comparator_decision | comparator_decision.decision_ns | at most 868 ns | 4.29 | 7.07 | 3.57 |
-| cdac_lsb_low | cdac_lsb_range.lsb_low_v | at least 0.2 V | 0.2123 | 0.2125 | 0.2122 |
-| cdac_lsb_high | cdac_lsb_range.lsb_high_v | at most 1.0 V | 0.9876 | 0.9875 | 0.9876 |
-| drivers_settle | drivers_settle.settle_lsb | at most 0.1 LSB | 0.0028 | 0.0012 | 0.0211 |
+| sampler_stress | sampler_settle.stress_v | at most 1.32 V | | | 1.409, missed |
+| comparator_decision | comparator_decision.decision_ns | at most 868 ns | 4.31 | 7.19 | 3.60 |
+| comparator_ripple | comparator.ripple_shift_mv, 10 samples | within 0.78 mV | -0.039 to +0.039 | | |
+| cdac_lsb_low | cdac_lsb_range.lsb_low_v | at least 0.2 V | 0.1953, missed | 0.1953, missed | 0.1952, missed |
+| cdac_lsb_high | cdac_lsb_range.lsb_high_v | at most 1.0 V | 1.0048, missed | 1.0047, missed | 1.0049, missed |
+| drivers_settle | drivers_settle.settle_lsb | at most 0.1 LSB | 0.0025 | 0.0010 | 0.0159 |
 
 The limits are the lines of the plan's budget: top-plate droop at full scale 0.25 LSB, residual kickback 0.25 LSB,
-sampling settled to 0.25 LSB, reference settling at the falling edge 0.1 LSB, and each decision within half a clock.
-The droop is held for ten clocks at 0.76 V and 0.68 V differential with the comparator idle. The residual is the
-top-plate difference that each of ten decisions at 0.76 V takes, after the comparator reset, less the idle droop.
-The LSB-side range is read at the end of each phase of the calibration pattern with every residue move one way, at
-trim codes 0 and 15. The peaks at the switching edges, printed beside it, reach 1.048 V for a few nanoseconds.
+sampling settled to 0.25 LSB, tracking of a 20 kHz full-scale sine to 0.25 LSB after the best-fit gain and delay,
+reference settling at the falling edge 0.1 LSB, and each decision within half a clock. The droop is held for ten
+clocks at 0.76 V and 0.68 V differential with the comparator idle. The residual is the top-plate difference that
+each of ten decisions at 0.76 V takes, after the comparator reset, less the idle droop, and a second clocked run at
+0.40 V gives the model how that loss falls with the held difference. The LSB-side range is read with every
+residue move of the calibration one way, in both polarities, at trim codes 0 and 15. The bootstrapped switches'
+largest terminal voltage is read over the settling run.
 
-Two of these rows are missed at fast_hot and stand in the list of open items:
-
-- sampler_droop: most of the 0.367 LSB is gate current of the comparator's input transistor at the low plate, whose
-  drain is precharged to vdd. With the comparator replaced by 8 fF the droop is 0.114 LSB.
-- comparator_residual: while the comparator clock is high, which is the whole low half of the system clock, the
-  input transistor at the high plate draws gate current with its source and drain near ground. A clock high for a
-  quarter of that time took a quarter of the charge.
-
-Both come from the comparator's input pair (2 um by 0.7 um) and are mended there, by a smaller pair or by ending the
-evaluation once the latch has decided.
+The rows missed at fast_hot stand in the list of open items. sampler_droop and comparator_residual come from the
+gate current of the first comparator's input pair, and a comparator that met both on this bench stopped the
+whole-converter runs ("Comparator gate current: attempts"). sampler_stress is a spike of well under 0.1 ns when
+tracking starts onto a plate that still holds the previous sample ("Sampler tracking and the bootstrapped
+switches"). cdac_lsb_low and cdac_lsb_high miss at every corner once every residue move is driven ("LSB-side nodes
+leave the reference band with every residue move").
 
 ## Crossings
 
