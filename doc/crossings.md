@@ -132,6 +132,44 @@ which runs `signoff sim crossings/adc.toml BENCH --corner C --out build/crossing
 corner, three at once, keeps each result in `build/crossings/BENCH/C/result.txt`, prints every row and fails if a
 row is missed or a run stops.
 
+Results of the crossing runs on 2026-12-26 at commit 9319426 (the bootstrapped sampler, the first comparator with
+its reworked bench, the array bench that moves every group at trim codes 5 to 10, and cdac_lsb_range with every
+move). They ran as the targets `build/crossings/BENCH/C/result.txt` of `make crossings`, seven at once, after a
+first `make -j3 crossings` had finished the sampler_hold runs and was stopped to free the machine. No run needed
+source stepping or a transient operating point.
+
+| Row | Limit | slow_hot | fast_hot_low | fast_cold_high | slow_bcs | fast_wcs |
+|---|---|---|---|---|---|---|
+| sampler_gate_order | at least 0 ns | 2.341 | 1.973 | 1.275 | 1.770 | 1.530 |
+| sampler_gate_order_lead (s_outer 0.75 ns ahead) | at least 0 ns | 1.662 | 1.272 | 0.560 | 1.082 | 0.821 |
+| sampler_gain | reported | 1.00003 | 1.00041 | 1.00050 | 1.00003 | 1.00041 |
+| sampler_track | at most 0.25 LSB | 0.0124 | 0.0247 | 0.0167 | 0.0231 | 0.0119 |
+| sampler_droop | at most 0.25 LSB | 0.014 | 0.233 | 0.133 | 0.013 | 0.122 |
+| comparator_residual | at most 0.25 LSB | 0.068 | 0.991, missed | 0.622, missed | 0.058 | 0.701, missed |
+| sampler_settle | at most 0.25 LSB | 0.00006 | 0.0027 | 0.0001 | 0 | 0.0004 |
+| sampler_reset | at most 0.25 LSB | 0 | 0.00006 | 0 | 0 | 0 |
+| sampler_settle.stress_v (against the corner's supply) | reported | 1.241 (1.08) | 1.177 (1.08) | 1.420 (1.32) | 1.359 (1.2) | 1.302 (1.2) |
+| comparator_decision | at most 868 ns | 6.31 | 3.68 | 3.34 | 5.81 | 3.54 |
+| comparator_noise | at most 0.5 mV rms | 0.358 | 0.396 | 0.321 | 0.326 | 0.341 |
+| comparator_offset | reported | 0.0098 mV | 0.0098 mV | 0.0098 mV | 0.0098 mV | 0.0098 mV |
+| cdac_lsb_low | at least 0.2 V | 0.1954, missed | 0.1957, missed | 0.1951, missed | 0.1953, missed | 0.1953, missed |
+| cdac_lsb_high | at most 1.0 V | 1.0047, missed | 1.0038, missed | 1.0048, missed | 1.0047, missed | 1.0048, missed |
+| drivers_settle | at most 0.1 LSB | 0.0017 | 0.0083 | 0.0072 | 0.0020 | 0.0058 |
+| array_weights | within 1 LSB | 0.165 | 0.167 | 0.169 | 0.184 | 0.154 |
+| trim code nearest zero (array bench) | reported | 8 | 8 | 8 | 7 | 8 |
+
+The sampler holds and tracks at every crossing, and its droop meets the row at fast_hot_low (0.233 LSB), where
+the run on 00b3636 read 0.313 LSB. The comparator bench, which stopped at slow_bcs before, finishes at every
+crossing. Three rows miss, each already listed:
+
+- comparator_residual misses at every fast crossing, as at fast_hot, from the first comparator's gate current.
+- cdac_lsb_low and cdac_lsb_high miss by about 5 mV at every crossing, as at every corner of the sign-off.
+- The bootstrapped switches reach 1.420 V at fast_cold_high, against its 1.32 V supply, and 1.359 V at slow_bcs
+  and 1.302 V at fast_wcs, against 1.2 V. The row sampler_stress judges fast_hot only, and the excess at these
+  crossings has the cause given for it.
+
+The earlier results below are kept for comparison.
+
 Results of `make -j3 crossings` on 2026-12-25 at commit 212a858 with working-tree changes (the sampler, the block
 benches and the configurations described here). The sampler_droop bench was run again at every crossing after its
 clocked run was given a smaller time step, and those figures are shown.
