@@ -279,12 +279,17 @@ The benches, their rows and the last results are described in `doc/crossings.md`
 Each planted fault is a patch under `tests/faults/` that the sign-off applies to a copy of the project. The
 configuration passes only if the named row fails on that copy.
 
-| Fault | Slip | Row that must fail | The row on the faulty copy, CI run of 7cddf79 |
+| Fault | Slip | Row that must fail | The row on the faulty copy, CI run of 9319426 |
 |---|---|---|---|
 | drivers_unmirrored | the n-side driver of the 4 Cu group takes the p side's controls, so that group moves both top plates the same way | array_weights | -63.9 to -64.0 LSB |
 | bottom_plate_beside_top | the bit 8 bottom-plate line also runs as a TopMetal2 strap over its MSB block, about 1.6 fF to the top plate, and the layout stays DRC clean and LVS matched | array_weights | +1.38 to +1.88 LSB |
-| comparator_tail_width | the comparator's tail transistor is entered 5 um wide in place of 0.5 um, which shortens the integration and raises the noise that the model also takes | comparator_noise | 0.38 to 0.71 mV rms, missed at typical and fast_hot |
+| comparator_tail_width | the comparator's tail transistor is entered 5 um wide in place of 0.5 um, which shortens the integration and raises the noise that the model also takes | comparator_noise | 0.30 to 0.42 mV rms, below the limit, so the fault escapes and stands in `signoff/pending` |
 | logic_trim_update_sign | the trim update reads the residue difference with the wrong sign | logic_bench | 12 failed checks |
+
+The comparator bench now drives the clock through the controller's output buffer, as the converter does. With
+that sharp edge the tail slip only halves the integration window, and the noise estimate grows by 5 to 7%
+("Tail-width slip no longer caught by the noise row"). No circuit fault that moves a figure of the model is caught
+at present.
 
 ### Simulation cost
 
