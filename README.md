@@ -109,8 +109,8 @@ apart at most, which the row allows. The model now samples one tracking delay la
 plates, idle and in each decision, with both terms taken from the block benches at the corner (`model/README.md`).
 At fast_hot the loss a decision that the droop bench reads from the first comparator (1.07 LSB at 0.76 V)
 compresses the model's outer codes by one code more than the transistors show, and with half of it the model gave
-the transistors' codes exactly (a run of the same model program on the same parameter file with that one value
-changed, 2026-12-25). The same loss takes the model's SNDR at fast_hot to 54.95 dB, below the 57 dB stretch limit,
+the transistors' codes exactly (the compiled model run on the parameter file of a model bench run at fast_hot, of
+the sampler before its wire loads, with the two decision-loss values halved, 2026-12-25). The same loss takes the model's SNDR at fast_hot to 54.95 dB, below the 57 dB stretch limit,
 where the model without holding terms gave 57.6 dB. The 20.03 kHz sine gives the same SNDR as the 4.70 kHz one
 within 0.1 dB at every corner, because the bootstrapped sampler's delay hardly follows the signal.
 
@@ -121,7 +121,7 @@ cores would not finish it within a landing's two hours. Block benches of the cro
 beside it on the same machine, which raised both times by an amount that was not measured. The levers taken
 (the zero-amplitude ripple run out of CI, TMAX 50 ns, the shorter array and comparator benches) are priced under
 "Simulation cost". The largest costs left are the three ripple runs at TMAX 10 ns, the twelve calibration runs,
-the twelve array runs of `signoff/cdac.toml` with its two faults, and the model bench's own converter run and
+the nine array runs of `signoff/cdac.toml` with its two faults, and the model bench's own converter run and
 Icarus run at each corner.
 
 Everything not yet met is listed, with its reason, in `signoff/pending`.
