@@ -52,6 +52,8 @@ def segment_reads(record):
         if moving not in (GROUPS, [SCALE_GROUP]):
             raise measure.MeasureError(f"segment at {release * 1e6:.3f} us moves groups {moving}, where every group "
                                        f"or group {SCALE_GROUP} alone was expected")
+        # The return step is read before the segment's first move: group 9 at 0.7 us in a full segment, group 5
+        # at 1.5 us in the others, which the idle droop of 0.8 us does not move by a thousandth of an LSB.
         first_move = edges_between(rises[moving[0]], release, end)
         return_step = difference(first_move[0] - BEFORE_EDGE) - difference(returned[0] - BEFORE_EDGE)
         steps = {}

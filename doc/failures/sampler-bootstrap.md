@@ -82,3 +82,14 @@ boosted gate, the capacitor's plates, the gate driver's node and the cascode's m
 capacitance. With estimated wire loads of 1 fF on the gate, both plates of the capacitor and 0.5 fF on the other
 two nodes, the run finished with either TMAX (codes 90, 344, 585 and 952 at slow_cold, linearity 0.36 LSB), and
 the cell keeps those loads.
+
+## Operating point of the block decks at slow_cold
+In the CI run of 9546964 the sampler_settle and sampler_track decks found no operating point at slow_cold:
+dynamic and true gmin stepping, source stepping and the transient operating point all failed, so sampler_settle,
+sampler_reset, sampler_track and the model bench's tracking run gave no value there. The boosted gate and the
+capacitor's top plate reach the rails at the operating point only through off devices, and runs of the same cell
+had converged or failed from one variant to the next. Each of the two decks now gives `.nodeset` guesses for the
+boosted nodes in tracking (gate and capacitor top at vdd, capacitor bottom at vcm), and the settle deck starts its
+input at vcm for the first 20 ns. Both then found their operating point by dynamic gmin stepping at every corner
+and crossing. The guess sits in the decks, not the cell, so a new deck that solves an operating point with the
+sampler tracking needs the same lines; a DC path of its own for the boosted nodes would mend it in the cell.
