@@ -90,6 +90,30 @@ datasheet:
 	python3 scripts/datasheet.py $(RUN_FOLDER) "$(RUN_NAME)"
 	python3 scripts/datasheet_plots.py $(RUN_FOLDER) --out doc
 
+# terms of the real-number model at each corner of the sign-off, kept out of CI
+# Each corner's block runs go to build/model-terms/CORNER and its terms to model/terms/CORNER.txt, which is committed.
+# The model bench fails where a circuit or block deck file has changed since, until this target runs again.
+MODEL_TERM_CORNERS := typical slow_cold fast_hot
+MODEL_TERMS_RUN ?= make model-terms on $(shell git rev-parse --short HEAD)
+
+.PHONY: model-terms
+model-terms: cosim $(CDAC_GDS)
+	@mkdir -p build/model-terms model/terms
+	@pids=""; \
+	for corner in $(MODEL_TERM_CORNERS); do \
+	    echo "model-terms: $$corner, log in build/model-terms/$$corner.log"; \
+	    MODEL_TERMS_RUN="$(MODEL_TERMS_RUN)" signoff sim checks/model_terms.toml terms --corner $$corner \
+	        --out build/model-terms/$$corner > build/model-terms/$$corner.log 2>&1 & \
+	    pids="$$pids $$!"; \
+	done; \
+	failed=0; for pid in $$pids; do wait $$pid || failed=1; done; \
+	for corner in $(MODEL_TERM_CORNERS); do \
+	    terms=build/model-terms/$$corner/spec/terms/$$corner/model_terms.txt; \
+	    if [ $$failed = 0 ] && [ -f $$terms ]; then cp $$terms model/terms/$$corner.txt; \
+	    else echo "model-terms: FAILED at $$corner, see build/model-terms/$$corner.log"; failed=1; fi; \
+	done; \
+	[ $$failed = 0 ] && echo "model-terms: wrote model/terms/*.txt"
+
 # measurement scripts
 .PHONY: measure-test
 measure-test:
@@ -103,8 +127,11 @@ run: cosim $(CDAC_GDS)
 
 # every test, then the sign-off of both configurations side by side
 # Each configuration writes its own log under build/check, which is printed once both have ended. Either one
-# failing fails the target.
+# failing fails the target. The array's configuration takes a quarter of the cores, rounded up, and the
+# converter's all of them, so that the array's nine runs end before the converter's last long runs.
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORES := $(shell nproc)
+ARRAY_CORES := $(shell echo $$(( ($(CORES) + 3) / 4 )))
 
 .PHONY: check
 check: measure-test rtl-test rtl-synth cosim cosim-smoke $(CDAC_GDS) $(CDAC_BRIDGE)
@@ -112,8 +139,10 @@ check: measure-test rtl-test rtl-synth cosim cosim-smoke $(CDAC_GDS) $(CDAC_BRID
 	@pids=""; \
 	for config in $(SIGNOFF_CONFIGS); do \
 	    name=$$(basename $$config .toml); \
-	    echo "== signoff run $$config, log in build/check/$$name.log"; \
-	    python3 scripts/cpu_time.py "signoff run $$config" --log build/check/$$name.log -- signoff run $$config & \
+	    cores=$(CORES); [ $$name = cdac ] && cores=$(ARRAY_CORES); \
+	    echo "== signoff run $$config -j $$cores, log in build/check/$$name.log"; \
+	    python3 scripts/cpu_time.py "signoff run $$config" --log build/check/$$name.log -- \
+	        signoff run $$config -j $$cores & \
 	    pids="$$pids $$!"; \
 	done; \
 	failed=0; \
@@ -161,6 +190,9 @@ judge-ripple:
 CROSSING_BENCHES := sampler_hold sampler_droop sampler_settle sampler_track comparator_decision comparator cdac_lsb_range drivers_settle array
 CROSSING_CORNERS := slow_hot fast_hot_low fast_cold_high slow_bcs fast_wcs
 CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),build/crossings/$(bench)/$(corner)/result.txt))
+# The whole-converter convert bench, for its inputs about zero, runs only at the two fast crossings, where the held
+# plates leak most.
+CROSSING_RUNS += build/crossings/convert/fast_cold_high/result.txt build/crossings/convert/fast_hot_low/result.txt
 
 .PHONY: crossings crossing-runs FORCE
 crossings: crossing-runs
@@ -176,7 +208,7 @@ crossings: crossing-runs
 
 crossing-runs: $(CROSSING_RUNS)
 
-$(CROSSING_RUNS): $(CDAC_GDS)
+$(CROSSING_RUNS): $(CDAC_GDS) $(COSIM_LIB)
 
 # Each run records its own result, so one failure does not stop the others.
 build/crossings/%/result.txt: FORCE

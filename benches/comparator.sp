@@ -33,7 +33,11 @@ Xdut inp inn clk rst_n outp outn vdd vss comparator
 Xbufp bufp outp vdd vss sg13g2_buf_1
 Xbufn bufn outn vdd vss sg13g2_buf_1
 
-* noise copy frozen in integration
+* noise copy frozen in integration, in the circuit for the noise analysis only
+* The control section sets noise_copy to 0 after the noise analysis, and every later transient starts with a reset,
+* which drops the copy's 51 devices from the offset searches.
+.param noise_copy = 1
+.if (noise_copy == 1)
 * The clock is held high and the integration nodes are held half a threshold below vdd, so the input
 * pair, tail and latch sit at their integration-phase bias. The difference of the two hold currents is
 * what the integration capacitors collect, and .noise refers it to the differential input.
@@ -47,6 +51,9 @@ Vholdn nhold xnoise.intn 0
 Vhold nhold 0 {vhold}
 Bnout nout 0 V=(i(Vholdp)-i(Vholdn))
 Xnoise ninp ninn nclk vddn noutp noutn vddn vss comparator
+* The done latch is held high as well, because it has two states when the clock is held high.
+Vnhold xnoise.hold 0 {vdd}
+.endif
 
 .control
 set num_threads=1
@@ -90,6 +97,7 @@ let total = integ(density)
 let noise_mv = 1e3*sqrt(total[length(total)-1])
 print noise_mv
 setplot const
+alterparam noise_copy = 0
 save v(outp) v(xdut.latp) v(xdut.latn)
 
 * trip point without ripple, by bisection to 10 uV in 12 steps from +-40 mV, then with ripple in 5 steps
@@ -99,7 +107,8 @@ save v(outp) v(xdut.latp) v(xdut.latn)
 * Every comparison starts from a fresh operating point with the outputs reset, and ends 80 ns after the
 * clock edge. Steps are capped at 0.1 ns, because near the trip point the latch edges otherwise stop the
 * run with "timestep too small" at ss with bcs passives. A comparison counts only when a latch node
-* fell, so a missed decision stops the deck.
+* fell, so a missed decision stops the deck. A latch node may ring below vss as the comparator resets itself,
+* so a node that was not measured reads 99 V, not a negative level.
 let ripple = 0.015
 let period = 1e-6
 let offsets = vector(7)
@@ -151,14 +160,14 @@ foreach phase none 0.0833333 0.25 0.4166667 0.5833333 0.75 0.9166667
       echo error: transient stopped at vid $middle, ripple phase $phase
       quit 1
     end
-    let latch_low = -1
+    let latch_low = 99
     meas tran latch_low min v(xdut.latp) from=$&tedge to=$&tstop > /dev/null
-    let latch_low_n = -1
+    let latch_low_n = 99
     meas tran latch_low_n min v(xdut.latn) from=$&tedge to=$&tstop > /dev/null
     if latch_low_n < latch_low
       let latch_low = latch_low_n
     end
-    if latch_low < 0 or latch_low > 0.5*vsupply
+    if latch_low > 0.5*vsupply
       echo error: no decision at vid $middle, ripple phase $phase
       quit 1
     end

@@ -34,9 +34,7 @@ vripple vdd_s vdd_step pulse(0 {ripple_pp} {tripple} 5n 5n {0.5u - 5n} 1u)
 vcentre vdd_step vdd_mid pwl(0 0 {tripple} 0 {tripple + 5n} {-ripple_pp / 2})
 
 * start from zero with every source ramping up, because the controller's outputs are unknown at the operating point
-* TMAX stays at 10 ns here, where the other converter decks take 50 ns, because this deck once stopped at
-* 52.09 us at typical with 50 ns.
-.tran 20n {tcal + 144.5 * tclk} 0 10n uic
+.tran 20n {tcal + 144.5 * tclk} 0 50n uic
 .save v(valid) v(data9) v(data8) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0)
 + v(vdd_s) v(vinp_s) v(vinn_s)
 

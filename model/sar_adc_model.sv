@@ -36,6 +36,7 @@ module sar_adc_model #(
     real weight_p [0:GROUPS-1];       // top-plate step over bottom-plate step, p side
     real weight_n [0:GROUPS-1];       // the same, n side
     real bridge_error [0:CODES-1];    // LSB at each trim code, positive for a light LSB side
+    logic weights_known = 1'b0;       // the weights at the present trim code are worked out (cleared on a load)
 
     // controller outputs
     logic s_outer, s_inner, clk_cmp, rst_hi, rst_lo, rst_cm, nhold;
@@ -111,6 +112,7 @@ module sar_adc_model #(
         for (slot = 0; slot < KEYS; slot++)
             if (!given[slot]) $fatal(1, "model: parameter %0d of %0d missing in %s", slot, KEYS, path);
         if (top_capacitance <= 0.0) $fatal(1, "model: top-plate capacitance must be positive");
+        weights_known = 1'b0;
     endtask
 
     initial load_parameters(PARAMETERS);
@@ -151,6 +153,21 @@ module sar_adc_model #(
         for (k = 0; k < LSB_GROUPS; k++) reference_total += p_side ? weight_p[k] : weight_n[k];
         side_total = (p_side ? weight_p[5] : weight_n[5]) * (1.0 - bridge_error[trim] / 16.0);
         return side_total * (p_side ? weight_p[group] : weight_n[group]) / reference_total;
+    endfunction
+
+    // the weights at the present trim code, worked out again only when the trim code changes
+    real weight_p_now [0:GROUPS-1];
+    real weight_n_now [0:GROUPS-1];
+    logic [3:0] weights_trim;
+
+    function automatic void update_weights();
+        if (weights_known && weights_trim === trim) return;
+        for (int group = 0; group < GROUPS; group++) begin
+            weight_p_now[group] = weight(group, 1'b1);
+            weight_n_now[group] = weight(group, 1'b0);
+        end
+        weights_trim = trim;
+        weights_known = 1'b1;
     endfunction
 
     // sampling: the top plates take the input one tracking delay late, or vcm, with kT/C noise of both sides
@@ -196,22 +213,24 @@ module sar_adc_model #(
     // array: every bottom-plate move since the release reaches the top plates by its weight
     function automatic real top_difference();
         real difference;
+        update_weights();
         difference = held_difference + droop;
         for (int group = 0; group < GROUPS; group++) begin
-            difference += weight(group, 1'b1) * (level(hi[group], lo[group]) - bottom_p_held[group]);
-            difference -= weight(group, 1'b0)
+            difference += weight_p_now[group] * (level(hi[group], lo[group]) - bottom_p_held[group]);
+            difference -= weight_n_now[group]
                           * (level(lo[group] && !held(group), hi[group] && !held(group)) - bottom_n_held[group]);
         end
         return difference;
     endfunction
 
     // comparator: decides at the rising edge of its clock
-    real decision_input;
+    real held_now, decision_input;
 
     always @(posedge clk_cmp) begin
-        decision_input = top_difference() + offset + noise * normal();
+        held_now = top_difference();
+        decision_input = held_now + offset + noise * normal();
         cmp <= (decision_input > 0.0);
-        droop += decision_change(top_difference());
+        droop += decision_change(held_now);
     end
 
     always @(negedge rst_n) cmp <= 1'b0;

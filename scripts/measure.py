@@ -132,6 +132,15 @@ def spread_code_shift(quiet, disturbed, count, tolerance=0.02):
     return mean_code_shift([code for _, code in quiet], [code for _, code in disturbed])
 
 
+def missing_codes(codes):
+    """Codes between the lowest and the highest code given that none of the codes hits."""
+    if len(codes) < 2:
+        raise MeasureError("missing codes need two or more codes")
+    if any(code != int(code) or code < 0 for code in codes):
+        raise MeasureError(f"codes must be whole and not negative: {codes}")
+    return sorted(set(range(min(codes), max(codes) + 1)) - set(codes))
+
+
 def bridge_error(return_step, known_step, known_weight=16.0):
     """Bridge error in LSB from the top-plate step of the calibration's return edge.
 

@@ -1,4 +1,9 @@
-"""Model bench: block runs on transistors, the model's parameters, and the model's figures."""
+"""Model bench: the converter deck on transistors, and the real-number model on its inputs with the model terms.
+
+The model's terms at each corner come from model/terms/CORNER.txt, which `make model-terms` measures on the block
+benches (scripts/model_terms.py). The corner's references, temperature and seed, and the top-plate capacitance of the
+extracted array in this run's netlist, come from the sign-off.
+"""
 
 import math
 import os
@@ -9,10 +14,9 @@ import subprocess
 import time
 from pathlib import Path
 
-import array_figures
 import measure
 import model_figures
-import sampler_track_figures
+import model_terms
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = {
@@ -23,8 +27,7 @@ DECKS = {
     "sampler_droop": "benches/blocks/sampler_droop.sp",
     "sampler_track": "benches/blocks/sampler_track.sp",
 }
-BLOCK_DECKS = ["array", "comparator", "sampler_hold", "sampler_droop", "sampler_track"]
-WORKERS = 3
+TERMS = "model/terms/{corner}.txt"
 CONVERT_NAMES = ["rst_n", "cal_done", "valid", *(f"data{bit}" for bit in range(9, -1, -1)), "vinp_s", "vinn_s"]
 TRIM_NAMES = ["trim3", "trim2", "trim1", "trim0"]
 DC_INPUTS = 4
@@ -65,6 +68,11 @@ def build_deck(name, folder, header, netlist):
     netlist_cells = {cell.lower() for cell in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", netlist.read_text())}
     lines = list(deck_lines(ROOT / DECKS[name], netlist_cells))[1:]
     if name == "convert":
+        # stop after the four inputs across the span, which the model converts too
+        counts = [index for index, line in enumerate(lines) if re.fullmatch(r"\.param nconv = \d+", line.strip())]
+        if len(counts) != 1:
+            raise measure.MeasureError(f"{DECKS[name]} sets nconv {len(counts)} times where once was expected")
+        lines[counts[0]] = f".param nconv = {DC_INPUTS}"
         # record the trim code too, to set the transistors' calibration beside the model's
         end = max(index for index, line in enumerate(lines) if line.strip().lower() == ".endc")
         lines.insert(end, f"wrdata convert_trim.txt {' '.join(f'v({node})' for node in TRIM_NAMES)}")
@@ -76,16 +84,17 @@ def build_deck(name, folder, header, netlist):
 # transistor runs
 
 class Runs:
-    """ngspice runs, at most WORKERS at a time, each on one thread in its own folder."""
+    """ngspice runs, at most workers at a time, each on one thread in its own folder."""
 
-    def __init__(self, names, top, header, netlist):
+    def __init__(self, names, top, header, netlist, workers=1):
+        self.workers = workers
         self.waiting = list(names)
         self.running = {}
         self.finished = {}
         self.top, self.header, self.netlist = top, header, netlist
 
     def fill(self):
-        while self.waiting and len(self.running) < WORKERS:
+        while self.waiting and len(self.running) < self.workers:
             name = self.waiting.pop(0)
             folder = self.top / name
             folder.mkdir(parents=True, exist_ok=True)
@@ -95,7 +104,7 @@ class Runs:
                                        stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
             log.close()
             self.running[process.pid] = (name, time.time())
-            say(f"started the {name} deck in {folder.name}/")
+            print(f"ngspice: started the {name} deck in {folder.name}/", flush=True)
 
     def wait_for(self, wanted):
         """Wait until every wanted run has finished; a failed run ends the bench."""
@@ -112,7 +121,7 @@ class Runs:
                 raise measure.MeasureError(f"the {name} deck failed (exit {code}): "
                                            f"{errors[0] if errors else 'see its run.log'}")
             self.finished[name] = {"wall": time.time() - start, "cpu": usage.ru_utime + usage.ru_stime, "log": log}
-            say(f"{name} deck finished in {self.finished[name]['wall']:.0f} s")
+            print(f"ngspice: the {name} deck finished in {self.finished[name]['wall']:.0f} s", flush=True)
             self.fill()
 
     def stop(self):
@@ -180,26 +189,15 @@ def main():
     say(f"{corner}, {os.environ.get('SIGNOFF_VDD')} V, {temperature:g} C, vrefp {vrefp:g} V, vrefn {vrefn:g} V, "
         f"vcm {vcm:g} V, seed {seed}")
 
-    # start the transistor decks, the converter first, and wait for the block decks
-    runs = Runs(["convert", *BLOCK_DECKS], top, header, netlist)
+    # the model's terms at this corner, then the converter deck on transistors
+    terms = model_terms.read_terms(ROOT / TERMS.format(corner=corner), model_terms.corner_of_environment(),
+                                   model_terms.source_digests())
+    parameters = {key: terms[key] for key in model_terms.TERM_KEYS}
+    parameters["top_capacitance_f"] = model_figures.top_capacitance(netlist.read_text(), header.read_text())
+    parameters.update(temperature_c=temperature, vrefp=vrefp, vrefn=vrefn, vcm=vcm, seed=seed)
+    runs = Runs(["convert"], top, header, netlist)
     try:
-        runs.wait_for(BLOCK_DECKS)
-
-        # read the model's parameters from the block decks
-        record = measure.read_wrdata(top / "array" / "array.txt", array_figures.NAMES)
-        parameters = model_figures.array_parameters(record, vrefp, vrefn, vcm)
-        parameters["gain"] = model_figures.read_printed(runs.finished["sampler_hold"]["log"], "hold_gain")
-        comparator = runs.finished["comparator"]["log"]
-        # The bench prints the trip point, where the model takes an offset added to the input.
-        parameters["offset_mv"] = -model_figures.read_printed(comparator, "offset_mv")
-        parameters["noise_mv"] = model_figures.read_printed(comparator, "noise_mv")
-        parameters["top_capacitance_f"] = model_figures.top_capacitance(netlist.read_text(), header.read_text())
-        tracking = sampler_track_figures.tracking_figures(
-            measure.read_wrdata(top / "sampler_track" / "sampler_track.txt", sampler_track_figures.NAMES))
-        parameters["track_delay_ns"] = tracking["delay_ns"]
-        parameters["track_curve_ns_per_v2"] = tracking["delay_curve_ns_per_v2"]
-        parameters.update(model_figures.droop_parameters(runs.finished["sampler_droop"]["log"]))
-        parameters.update(temperature_c=temperature, vrefp=vrefp, vrefn=vrefn, vcm=vcm, seed=seed)
+        runs.fill()
         model_folder = top / "model"
         model_folder.mkdir(exist_ok=True)
         span = model_figures.span_volts(parameters)
@@ -245,14 +243,15 @@ def main():
 
     # print the transistor results
     cpu = sum(run["cpu"] for run in runs.finished.values())
-    print(f"transistor runs (ngspice, one thread each, {WORKERS} at a time):")
+    print("transistor run (ngspice, one thread):")
     for name, run in runs.finished.items():
         print(f"  {name}: {run['wall']:.0f} s, {run['cpu']:.0f} s of CPU")
     print(f"transistor codes at {', '.join(f'{value * 1e3:+.1f}' for value in dc_inputs)} mV: "
           f"{' '.join(map(str, transistor_codes))}, transistor trim code {transistor_trim}")
 
     # print the parameters
-    print("parameters of the model, from the transistor block runs at this corner:")
+    print(f"parameters of the model: the terms of {TERMS.format(corner=corner)}, from the transistor block runs of "
+          f"make model-terms at this corner, and this run's corner and netlist:")
     print(f"  top-plate total of one side, MIM and wiring on topp of the extracted cdac in the netlist, the bridge "
           f"whole: {parameters['top_capacitance_f']:.2f} fF (kT/C only)")
     print(f"  comparator trip point {-parameters['offset_mv']:+.4f} mV, taken as an input offset of "
@@ -260,7 +259,7 @@ def main():
     print(f"  weights read at trim code {parameters['trim_reference']}, nearest zero bridge error")
     print(f"  tracking delay {parameters['track_delay_ns']:.3f} ns at zero input, growing by "
           f"{parameters['track_curve_ns_per_v2']:+.3f} ns/V^2 (sampler_track, held error "
-          f"{tracking['error_lsb']:.3f} LSB after the best-fit gain and delay)")
+          f"{terms['track_error_lsb']:.3f} LSB after the best-fit gain and delay)")
     print(f"  held difference changes {parameters['droop_linear'] * 1e6:+.3f} ppm a clock idle "
           f"(cubic {parameters['droop_cubic_per_v2'] * 1e6:+.3f} ppm/V^2) and {parameters['decision_loss'] * 1e6:+.3f} "
           f"ppm a decision (cubic {parameters['decision_loss_cubic_per_v2'] * 1e6:+.3f} ppm/V^2) (sampler_droop)")

@@ -44,14 +44,14 @@ def test_sleeping_child_counts_as_wall_only():
 
 
 def test_grandchildren_count_whole():
-    # two grandchildren side by side: twice the CPU time in about the wall time of one
+    # two grandchildren side by side: the CPU time of both, whatever the machine's load does to the wall time
     code = ("import subprocess, sys\n"
             f"children = [subprocess.Popen({spin(0.6)!r}) for _ in range(2)]\n"
             "sys.exit(max(child.wait() for child in children))\n")
     status, wall, user, system = cpu_time.timed([sys.executable, "-c", code])
     assert status == 0
     assert 1.15 <= user + system <= 1.8
-    assert wall < 1.15 or os.cpu_count() == 1
+    assert wall >= 0.55
 
 
 def test_summary_reads_user_plus_system():

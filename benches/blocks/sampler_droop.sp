@@ -102,8 +102,8 @@ foreach case 0.98 0.94 0.98 0.80
 end
 
 * worst differential droop, and the charge that each decision takes from the top plates
-* The comparator clock is high for the whole low half of the system clock, so the input pair's gate
-* current flows for 860 ns a decision. Its share is the clocked change less the idle one.
+* Each decision draws gate current from the held plates through the input pair until the output latch holds
+* the decision and ends the evaluation. Its share is the clocked change less the idle one.
 let droop_lsb = abs(droop[0])
 if abs(droop[1]) > droop_lsb
   let droop_lsb = abs(droop[1])
