@@ -277,7 +277,7 @@ Review of the converter with model, controller and datasheet
 
 The landed converter was run again from a clean clone and its netlists, benches, controller and model were read
 against the specification. The rows below are the findings on the front end, the model, the benches and the CI
-time (G1 to G6), with the review of the changed plan for them (H1 to H4). The controller's power, its hold margin
+time (G1 to G6), with the review of the changed plan for them (H1 to H4) and one later finding (K1). The controller's power, its hold margin
 and the routed skew of the sampler's controls are the next findings and are not covered here. Runs named
 "CI run" are the ``bash .ci/run`` of the commit that carries this table, in a clean clone with an empty HOME.
 
@@ -295,11 +295,9 @@ and the routed skew of the sampler's controls are the next findings and are not 
        plate keeps a full channel for about 860 ns after each decision (1.08 LSB a decision at fast_hot), and the
        idle pair with its drains at vdd adds 0.35 LSB of droop over ten clocks.
      - three rows of the project's own missed at fast_hot
-     - Not mended in the converter. A comparator that ends its evaluation once the output latch holds the decision,
-       with a 0.4 um by 3.5 um pair parked one diode below vdd, met all three rows on the droop bench (0.0011 LSB
-       a decision, 0.147 LSB and 0.234 LSB of droop) with noise and decision time inside their limits, and
-       stopped every whole-converter run with "timestep too small" near a slow decision. The first comparator
-       stays, and sampler_droop and comparator_residual stand in the open items with their figures.
+     - The comparator ends its evaluation once its output latch holds the decision (K1), which meets
+       comparator_residual. Its idle state is unchanged, so sampler_droop still misses at fast_hot and stands in the
+       open items.
      - sampler_droop at every corner and at 1.08 V; comparator_residual; attempts 1 to 6 in
        doc/failures/comparator-gate-current-attempts.md
    * - G2
@@ -307,9 +305,9 @@ and the routed skew of the sampler's controls are the next findings and are not 
        give 87 and 956, and model_agreement sits at its 1 LSB limit.
      - no margin on a locked row
      - The model takes an idle droop and a loss a decision, each (a + b v^2) v of the held difference, from the
-       droop bench at the corner, which now also decides at 0.40 V. With the first comparator the loss read on
-       the bench over-compresses by about one code at fast_hot: the model gives 89 and 954 where the transistors
-       give 88 and 955, and half the loss would give the transistors' codes. The row stays at 1 LSB there.
+       droop bench at the corner, which now also decides at 0.40 V. With the comparator that ends its
+       evaluation once decided the loss is a few ppm a decision, yet the model gives 88 at -630 mV at fast_hot
+       where the transistors give 87, and 345 at -250 mV at slow_cold against 344. The row stays at 1 LSB there.
      - model_agreement at every corner in the CI run; model bench prints every holding term
    * - G3
      - The transmission gates' resistance peaks near mid-rail, so the tracking delay follows the signal: a
@@ -341,11 +339,13 @@ and the routed skew of the sampler's controls are the next findings and are not 
      - CI took 60 minutes and 5.6 hours of CPU, more than a machine of two cores gives within a landing's two
        hours.
      - a landing on a small machine fails
-     - The zero-amplitude ripple run is the make target ``ripple-zero``. The convert, track, calibration and power
-       decks run with TMAX 50 ns, the array bench moves every group only at trim codes 5 to 10, the comparator's
-       offset search ends 80 ns after the edge and its ripple read runs only for its own row, and the two
-       configurations run side by side. ``.ci/run`` prints the wall and CPU time of each configuration and of the
-       whole run.
+     - The zero-amplitude ripple run is the make target ``ripple-zero``. Every converter deck runs with TMAX
+       50 ns, the array bench moves every group only at trim codes 5 to 10, the comparator's offset search ends
+       80 ns after the edge and its ripple read runs only for its own row, the model's terms are measured by
+       ``make model-terms`` and committed, the inputs about zero share the convert run, the comparator bench's
+       noise copy leaves the circuit after the noise analysis, the model works out its weights only when the trim
+       code changes, and the two configurations run side by side, the array's on a quarter of the cores.
+       ``.ci/run`` prints the wall and CPU time of each configuration and of the whole run.
      - the wall and CPU time printed by the CI run
    * - H1
      - Bootstrapping only the inner gate leaves the outer transmission gate with 80 kOhm near 0.55 V at slow_cold,
@@ -368,8 +368,8 @@ and the routed skew of the sampler's controls are the next findings and are not 
      - The named cuts save about 95 of the 98.5 CPU-minutes needed, and four ripple inputs sample only four of the
        six ripple phases.
      - CI stays over 4 h of CPU
-     - The ripple deck keeps its six inputs and TMAX 10 ns. Each lever was priced with ``rusage`` on one deck at
-       one corner (README, "Simulation cost").
+     - The ripple deck keeps its six inputs, and runs at TMAX 50 ns since xtrtol 3. Each lever was priced with
+       ``rusage`` on one deck at one corner (README, "Simulation cost").
      - CPU time printed by the CI run
    * - H4
      - The model bench holds each input constant over a conversion, so a delay term changes nothing, and its sine
@@ -378,3 +378,8 @@ and the routed skew of the sampler's controls are the next findings and are not 
      - The model bench passes each input's level and slope at the sampling instant, and runs a second sine of 1709
        cycles of 4096 (20.03 kHz).
      - model_sndr_20k; tests/test_model_holding.py
+   * - K1
+     - Codes 511 and 512 missing at fast_hot, because the decision losses add up about zero input.
+     - DNL of -1 LSB
+     - The comparator ends its evaluation once its output latch holds the decision.
+     - midscale_missing_codes at every corner and two crossings

@@ -21,31 +21,32 @@ difference. The datasheet, with the electrical table of the last CI run and the 
 
 ## Results
 
-The figures below come from the CI run of commit 9319426 on 2026-12-26 (`bash .ci/run` in a clean clone with
+The figures below come from the CI run of commit c033eac on 2026-12-27 (`bash .ci/run` in a clean clone with
 an empty HOME, which ran `signoff run` on `signoff/adc.toml` and `signoff/cdac.toml`). In every bench of the
 converter the array is the netlist extracted from the drawn `cdac`, and the sampler, drivers and comparator are
 transistor schematics with estimated wire loads. The sign-off's table calls such a row "on the schematic", because
 those blocks are not drawn. The array's own row is judged on the extracted array alone with its loads. The model's
-rows come from the real-number model with parameters that the same bench took from transistor runs at each corner.
+rows come from the real-number model, with terms that `make model-terms` measured on the block benches at each
+corner (`model/terms/`) and the corner's own values.
 `doc/datasheet.md` has every row at every corner with its margin.
 
 | Row | Limit | Result | Where | Source |
 |---|---|---|---|---|
-| conversion_typical (error against the best-fit sine) | at most 2 LSB | 0.73 LSB | typical | extracted array |
+| conversion_typical (error against the best-fit sine) | at most 2 LSB | 0.71 LSB | typical | extracted array |
 | conversion (four conversions complete, in order, none saturated) | 1 | 1 | every corner | extracted array |
-| linearity (worst distance from the best-fit line) | at most 2 LSB | 0.81 LSB | fast_hot (typical 0.19, slow_cold 0.36) | extracted array |
-| gain_error | reported | 4.4 to 4.9 % | every corner | extracted array |
-| offset_error | reported | -0.37 to +0.22 LSB | every corner | extracted array |
+| linearity (worst distance from the best-fit line) | at most 2 LSB | 0.36 LSB | fast_hot (typical 0.19, slow_cold 0.14) | extracted array |
+| gain_error | reported | 4.5 to 5.3 % | every corner | extracted array |
+| offset_error | reported | -0.10 to +0.03 LSB | every corner | extracted array |
 | calibration_time | at most 48 clocks | 45.25 clocks | every corner | extracted array |
 | bridge_error (10 mismatch samples) | within 1 LSB | -0.030 to +0.117 LSB | typical | extracted array |
-| supply_ripple (mean code shift, inputs spread over one LSB) | at most 1 LSB | 0.17 LSB | slow_cold (typical and fast_hot 0) | extracted array |
-| comparator_noise | at most 0.5 mV rms | 0.41 mV rms | fast_hot (typical 0.33, slow_cold 0.28) | schematic, .noise estimate |
-| comparator_offset (sigma of 10 samples) | reported | 4.7 mV | typical | schematic |
-| power | at most 8 uW | 3.75 uW | typical | extracted array and routed controller |
-| power_stretch | at most 4 uW (stretch) | 3.75 uW | typical | extracted array and routed controller |
+| supply_ripple (mean code shift, inputs spread over one LSB) | at most 1 LSB | 0 LSB | every corner | extracted array |
+| comparator_noise | at most 0.5 mV rms | 0.40 mV rms | fast_hot (typical 0.33, slow_cold 0.27) | schematic, .noise estimate |
+| comparator_offset (sigma of 10 samples) | reported | 4.6 mV | typical | schematic |
+| power | at most 8 uW | 3.76 uW | typical | extracted array and routed controller |
+| power_stretch | at most 4 uW (stretch) | 3.76 uW | typical | extracted array and routed controller |
 | model_agreement (largest code difference on the four inputs) | at most 1 LSB | 1 LSB | slow_cold and fast_hot (typical 0) | every corner | model and extracted array |
-| model_sndr (sine of 401 cycles of 4096 at -0.5 dB of the span) | at least 57 dB (stretch) | 54.95 dB, below the stretch limit | fast_hot (typical 57.87, slow_cold 57.29) | model |
-| model_dnl, model_inl | reported | 0.45 to 0.75 LSB, 0.76 to 1.35 LSB | every corner | model |
+| model_sndr (sine of 401 cycles of 4096 at -0.5 dB of the span) | at least 57 dB (stretch) | 57.25 dB | fast_hot (typical 58.32, slow_cold 57.38) | model |
+| model_dnl, model_inl | reported | 0.31 to 0.73 LSB, 0.63 to 0.89 LSB | every corner | model |
 | logic_bench (failed checks of the model's logic bench) | 0 | 0 of 316 | typical | model and RTL |
 | logic_reset (X or Z after 24 seeded resets in Icarus) | 0 | 0 | typical | model and RTL |
 | flow_violations | 0 | 0 | slow and fast | routed controller |
@@ -57,24 +58,25 @@ same run.
 
 | Row | Limit | Result | Where |
 |---|---|---|---|
+| midscale_missing_codes (ten DC inputs within 1.25 LSB of zero, after calibration and the four inputs of the convert bench) | 0 | 0, codes 510 to 513 | every corner |
 | bridge_error_skewed_large (bridge 15% large, +40 mV) | within 1 LSB | -0.239 LSB | typical |
 | bridge_error_skewed_small (bridge 15% small, -40 mV) | within 1 LSB | -0.193 LSB | typical |
-| model_sndr_20k (sine of 1709 cycles of 4096, 20.03 kHz) | reported | 55.05 dB | fast_hot (typical 57.84, slow_cold 57.31) |
+| model_sndr_20k (sine of 1709 cycles of 4096, 20.03 kHz) | reported | 57.47 dB | fast_hot and slow_cold (typical 58.30) |
 | sampler_track (held error of a 21.6 kHz full-scale sine after the best-fit gain and delay) | at most 0.25 LSB | 0.020 LSB | typical (slow_cold 0.013, fast_hot 0.012) |
-| sampler_track_delay, sampler_track_delay_curve | reported | 3.6, 10.8 and 2.3 ns; -0.12, -0.14 and +0.01 ns/V^2 | typical, slow_cold, fast_hot |
+| sampler_track_delay, sampler_track_delay_curve | reported | 3.6, 10.8 and 2.3 ns; -0.14, -0.14 and +0.01 ns/V^2 | typical, slow_cold, fast_hot |
 | sampler_gate_order | at least 0 ns | 1.63 ns | fast_hot (slow_cold 1.86) |
 | sampler_gate_order_lead (s_outer 0.75 ns ahead) | at least 0 ns | 0.91 ns | fast_hot (slow_cold 1.18) |
 | sampler_inner_latency | reported | 0.23 to 0.46 ns | every corner |
 | sampler_gain | reported | 0.99997 to 1.0006 | every corner |
 | sampler_droop | at most 0.25 LSB | missed: 0.294 LSB | fast_hot (typical 0.032, slow_cold 0.001) |
 | sampler_droop_low_supply | at most 0.25 LSB | 0.249 LSB | fast_hot at 1.08 V |
-| comparator_residual | at most 0.25 LSB | missed: 1.07 LSB | fast_hot (slow_cold 0.04) |
+| comparator_residual | at most 0.25 LSB | 0.00056 LSB | slow_cold (typical 0.0000064, fast_hot 0.00012) |
 | sampler_settle | at most 0.25 LSB | 0.0026 LSB | fast_hot |
 | sampler_reset | at most 0.25 LSB | 0 LSB | every corner |
 | sampler_stress | at most 1.32 V | missed: 1.409 V | fast_hot |
 | sampler_stress_bulk | reported | 2.10 V | fast_hot |
 | comparator_ripple (offset shift under 30 mV of supply ripple, 10 samples) | within 0.78 mV | -0.039 to +0.039 mV | typical |
-| comparator_decision | at most 868 ns | 7.2 ns | slow_cold |
+| comparator_decision | at most 868 ns | 7.9 ns | slow_cold (typical 4.7, fast_hot 3.9) |
 | cdac_lsb_low, cdac_lsb_high (every residue move one way) | 0.2 to 1.0 V | missed: 0.1952 and 1.0049 V | fast_hot (every corner misses by about 5 mV) |
 | drivers_settle | at most 0.1 LSB | 0.016 LSB | fast_hot |
 
@@ -89,11 +91,15 @@ of an LSB at every corner. A bootstrapped device sees up to 1.409 V between two 
 at fast_hot, when tracking starts onto a plate that still holds the previous sample, which misses the row
 sampler_stress. The failure note "Sampler tracking and the bootstrapped switches" gives every attempt.
 
-The comparator is the first one. A comparator that ends its evaluation once the output latch holds the decision,
-with a narrow input pair parked one diode below vdd while idle, met sampler_droop, sampler_droop_low_supply and
-comparator_residual on the droop bench (0.147 LSB, 0.234 LSB and 0.0011 LSB at fast_hot), but every
-whole-converter run with it stopped with "timestep too small" near a slow decision, so it was withdrawn. With the
-first comparator the droop at fast_hot is 0.294 LSB and each decision takes 1.07 LSB, and both rows stand in
+The comparator ends its evaluation once its output latch holds the decision. A done latch, set while the clock is
+low and pulled low by the decision, turns off a second device in series with the tail and turns on a second set of
+precharge switches, so the input pair's drains return to vdd within a few hundred ps of the decision and the device
+under the higher plate keeps no channel for the rest of the half clock. The loss that each decision takes from the
+held plates fell from 1.07 LSB to 0.00012 LSB at fast_hot (comparator_residual), and the ten inputs about zero of
+the convert bench gave codes 510, 510, 511, 511, 511, 512, 512, 512, 513 and 513 at every corner, with no code
+missing. With the comparator of commit a01ec85 the same inputs, in a deck of their own after the calibration, had
+given 509, 510, 510, 510, 510, 513, 513, 513, 513 and 514 at fast_hot (`signoff sim`, 2026-12-26). The failure note "Codes 511 and 512 missing at fast_hot" gives the four attempts. The idle state
+is the first comparator's, so the droop at fast_hot is still 0.294 LSB, and sampler_droop stands in
 `signoff/pending` with six recorded attempts (`doc/failures/comparator-gate-current-attempts.md`). The bootstrapped
 sampler halved its own share of the droop, which brings sampler_droop_low_supply within its limit by 0.001 LSB.
 
@@ -102,27 +108,27 @@ and the held groups 6 and 5. The LSB-side node then leaves the 0.2 to 1.0 V rang
 in both polarities, at every corner. No design change has been tried for it, and both rows stand in
 `signoff/pending` (`doc/failures/calibration-node-range-every-move.md`).
 
-The four DC inputs of the convert bench (-630, -250, +110 and +660 mV) gave codes 89, 344, 585 and 954 at
-typical, 90, 344, 585 and 952 at slow_cold and 89, 343, 586 and 955 at fast_hot. The model without its noise
-gave the same codes at typical, 90, 345, 585 and 953 at slow_cold and 89, 344, 586 and 954 at fast_hot, one code
-apart at most, which the row allows. The model now samples one tracking delay late and loses charge from the held
-plates, idle and in each decision, with both terms taken from the block benches at the corner (`model/README.md`).
-At fast_hot the loss a decision that the droop bench reads from the first comparator (1.07 LSB at 0.76 V)
-compresses the model's outer codes by one code more than the transistors show, and with half of it the model gave
-the transistors' codes exactly (the compiled model run on the parameter file of a model bench run at fast_hot, of
-the sampler before its wire loads, with the two decision-loss values halved, 2026-12-25). The same loss takes the model's SNDR at fast_hot to 54.95 dB, below the 57 dB stretch limit,
-where the model without holding terms gave 57.6 dB. The 20.03 kHz sine gives the same SNDR as the 4.70 kHz one
-within 0.1 dB at every corner, because the bootstrapped sampler's delay hardly follows the signal.
+The four DC inputs of the convert bench (-630, -250, +110 and +660 mV) gave codes 89, 344, 585 and 954 at typical,
+90, 344, 585 and 953 at slow_cold and 87, 343, 586 and 956 at fast_hot. The model without its noise gave the same
+codes at typical, 90, 345, 585 and 953 at slow_cold and 88, 343, 586 and 956 at fast_hot, one code apart at most,
+which the row allows. The model samples one tracking delay late and loses charge from the held plates, idle and in
+each decision, with both terms measured on the block benches at the corner (`model/README.md`). With the present
+comparator the loss a decision is a few ppm of the held difference, so the one-code differences at slow_cold and
+fast_hot do not come from it, and their cause has not been looked for ("Model compresses the outer codes at
+fast_hot"). The model's SNDR is 57.25 dB at fast_hot and higher at the other corners, and the 20.03 kHz sine gives
+the same SNDR as the 4.70 kHz one within 0.22 dB at every corner, because the bootstrapped sampler's delay hardly
+follows the signal.
 
-`signoff run signoff/adc.toml` took 2347 s of wall time and 15,450 s of CPU, and `signoff run signoff/cdac.toml` took
-991 s and 2,653 s of CPU, side by side. The whole CI run took 2380 s (40 minutes) of wall time and 18,136 s
-(5.04 hours) of CPU time, against the aim of 30 minutes and the limit of 4 hours of CPU, so a machine of two
-cores would not finish it within a landing's two hours. Block benches of the crossings ran at the lowest priority
-beside it on the same machine, which raised both times by an amount that was not measured. The levers taken
-(the zero-amplitude ripple run out of CI, TMAX 50 ns, the shorter array and comparator benches) are priced under
-"Simulation cost". The largest costs left are the three ripple runs at TMAX 10 ns, the twelve calibration runs,
-the nine array runs of `signoff/cdac.toml` with its two faults, and the model bench's own converter run and
-Icarus run at each corner.
+`signoff run signoff/adc.toml` took 2775 s of wall time and 18,774 s of CPU, and `signoff run signoff/cdac.toml`
+on two cores took 1891 s and 2,745 s of CPU, side by side. The whole CI run took 2799 s (47 minutes) of wall time
+and 21,543 s (5.98 hours) of CPU time. That is within a landing's two hours on this machine, but over the aim of 30
+minutes and the limit of 4 hours of CPU, so CI would not finish in two hours on a machine of 2 cores. The
+whole-converter runs took 84% of the converter configuration's run time: the three convert runs of 216 clocks (up
+to 1772 s each), the three ripple runs (up to 1570 s), the twelve calibration runs (up to 372 s), the track run
+(1673 s), the model bench's three converter runs (about 600 s of ngspice and 170 s of Icarus each) and the power
+bench's run (807 s beside a 276 s flow). The machine's speed varies about twofold from day to day: the CI run of the
+try before, with the same converter runs, took 6910 s and 51,254 s of CPU here, and the landing machine stopped it at
+7200 s. The failure note "CI past the landing's two hours" gives what was done twice before, and how it was removed.
 
 Everything not yet met is listed, with its reason, in `signoff/pending`.
 
@@ -135,7 +141,8 @@ sign-off tool that the project needs. Only a
 `signoff run` whose last line reads `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has failures
 that are all on the list of open items in `signoff/pending`, so it is not signed off.
 
-The main job converts four DC inputs at the typical corner after the calibration and prints the codes:
+The main job converts four DC inputs across the span and ten about zero at the typical corner after the
+calibration and prints the codes:
 
 ```
 make run
@@ -148,7 +155,8 @@ d_cosim smoke test, and `signoff run` on each configuration in `signoff/`:
 make check
 ```
 
-The two configurations run side by side, each with its log in `build/check/`. Once both have ended the target
+The two configurations run side by side, each with its log in `build/check/`, the array's on a quarter of the
+cores, rounded up, and the converter's on all of them. Once both have ended the target
 prints both logs and each one's verdict with its wall and CPU time, and it fails if either configuration fails.
 `.ci/run` also prints the wall and CPU time of the whole run. CPU time is user plus system time of every process
 that was waited for, which covers each ngspice run of the sign-off.
@@ -169,7 +177,7 @@ and the values of a finished `signoff run`, and draws its curves, which needs ma
 | sampler | cells/sampler.spice | per side a T-switch of two bootstrapped NMOS switches (a 75 fF cap_cmim each holds the gate at the input plus about 0.85 vdd while tracking) with a midpoint tie to Vcm; the inner switch sets the sampling instant, and the outer switch and the tie follow it after about 1.6 ns, which covers the bootstrap's turn-off and a lead of s_outer |
 | drivers | cells/drivers.spice | three-level bottom-plate drivers (Vrefp, Vcm, Vrefn), one per capacitor group and side, with the hold gating of the single-sided calibration moves |
 | cdac | cells/cdac.spice, layout/cdac.py | the drawn core: per side the split cap_cmim array (MSB 16 8 4 2 1 Cu, LSB 8 4 2 1 Cu and a dummy), the 3.95 um bridge, the 4-bit trim array with its switches and complements, and the three-level LSB-node reset |
-| comparator | cells/comparator.spice | StrongARM latch, output inverters and an SR-NOR latch held in a defined state during reset |
+| comparator | cells/comparator.spice | StrongARM latch, output inverters, an SR-NOR latch held in a defined state during reset, and a done latch that ends the evaluation once the SR-NOR latch holds the decision |
 | sar_adc | cells/sar_adc.spice | analog top with the kit buffers that stand for the controller's output drivers |
 | sar_controller | rtl/sar_controller.sv, flow/ | calibration and SAR sequence, with the calibration registers and the output register clock-gated through the kit's sg13g2_lgcp_1; hardened by the stock ORFS flow for ihp-sg13g2 |
 | model | model/sar_adc_model.sv | real-number model of the sampler, array and comparator around the unchanged controller |
@@ -247,13 +255,13 @@ record and print the figures. Their tests are in `tests/`.
 
 | Bench | What it runs |
 |---|---|
-| convert | calibration and four unevenly spaced DC inputs between -0.63 V and +0.66 V |
+| convert | calibration, four unevenly spaced DC inputs between -0.63 V and +0.66 V (codes, best-fit line), then ten DC inputs about zero, a sixth of an LSB apart within +-5/12 LSB and at +-0.75 and +-1.25 LSB, and the number of codes between the lowest and the highest of those ten that no input produced |
 | track | calibration and 13 conversions of a sine at -1 dB of the span, error against the best-fit sine |
 | calibration | calibration with the residues, codes and LSB-side node range printed, and the static read of the bridge error |
 | ripple | calibration, then six inputs a sixth of an LSB apart across the LSB above the 511/512 transition, converted once without and once with 30 mV of supply ripple at 1 MHz (six ripple phases), and the mean code shift between the two sets |
 | comparator | .noise estimate and offset search on the comparator with its loads; with `ripple_read` set, which the row comparator_ripple does on the ten mismatch samples at typical, also the offset under 30 mV of square supply ripple at six phases of the 1 MHz period |
 | power (command) | supply and reference power over three whole conversions after cal_done and the supply current in reset, beside the routed controller's power report from OpenROAD with the activity of a gate-level simulation with routed delays through the calibration and 20 conversions |
-| model (command) | the array, comparator, sampler_hold, sampler_droop, sampler_track and convert decks on transistors at the corner, the model's parameter file from their figures, then the model in Icarus on the same four inputs (agreement without noise), sines of 4096 samples at -0.5 dB of its span at 4.70 kHz and 20.03 kHz (SNDR) and a ramp of 64 conversions a code (histogram DNL, end-point INL); the model and its equations are described in `model/README.md` |
+| model (command) | the convert deck on transistors up to its fourth conversion, the model's parameter file from the terms of `model/terms/CORNER.txt` and the corner, then the model in Icarus on the same four inputs (agreement without noise), sines of 4096 samples at -0.5 dB of its span at 4.70 kHz and 20.03 kHz (SNDR) and a ramp of 64 conversions a code (histogram DNL, end-point INL); the model and its equations are described in `model/README.md` |
 | logic (command, no corners) | self-checking testbench of the controller in the model: 15 calibrations over bridge errors and offsets, the transfer against a reference computed from the weights, resets in calibration and conversion, saturation at +/-0.9 V, and 24 seeded resets in Icarus with every output checked for X and Z |
 | flow (command, no corners) | the controller through the stock ORFS flow with CORNERS = slow fast, then OpenSTA on the routed result with one corner loaded at a time and a 5% derate |
 | array (`signoff/cdac.toml`) | the extracted array with its drivers, the sampler and the comparator as loads: the bridge error read statically at each of the 16 trim codes, then every group's step at the code nearest zero error against its binary share of the 16 Cu group's step |
@@ -261,7 +269,8 @@ record and print the figures. Their tests are in `tests/`.
 Each block also has a short bench of its own under `benches/blocks/`, which loads it with its neighbours and runs
 at every corner of the sign-off. You can run one at one corner with
 `signoff sim signoff/adc.toml BENCH --corner typical --out build/NAME`. `make -j3 crossings` runs the shortest
-bench of each block at the corners between those of the sign-off, from `crossings/adc.toml`, which CI does not run.
+bench of each block at the corners between those of the sign-off, and the convert bench for its inputs about zero at
+the two fast ones, from `crossings/adc.toml`, which CI does not run.
 The benches, their rows and the last results are described in `doc/crossings.md`.
 
 | Bench | What it runs |
@@ -279,17 +288,18 @@ The benches, their rows and the last results are described in `doc/crossings.md`
 Each planted fault is a patch under `tests/faults/` that the sign-off applies to a copy of the project. The
 configuration passes only if the named row fails on that copy.
 
-| Fault | Slip | Row that must fail | The row on the faulty copy, CI run of 9319426 |
+| Fault | Slip | Row that must fail | The row on the faulty copy |
 |---|---|---|---|
 | drivers_unmirrored | the n-side driver of the 4 Cu group takes the p side's controls, so that group moves both top plates the same way | array_weights | -63.9 to -64.0 LSB |
 | bottom_plate_beside_top | the bit 8 bottom-plate line also runs as a TopMetal2 strap over its MSB block, about 1.6 fF to the top plate, and the layout stays DRC clean and LVS matched | array_weights | +1.38 to +1.88 LSB |
-| comparator_tail_width | the comparator's tail transistor is entered 5 um wide in place of 0.5 um, which shortens the integration and raises the noise that the model also takes | comparator_noise | 0.30 to 0.42 mV rms, below the limit, so the fault escapes and stands in `signoff/pending` |
+| comparator_tail_width | the comparator's tail transistor is entered 5 um wide in place of 0.5 um, which shortens the integration that sets the noise | comparator_noise | 0.27 to 0.37 mV rms, below the limit, so the fault escapes and stands in `signoff/pending` |
 | logic_trim_update_sign | the trim update reads the residue difference with the wrong sign | logic_bench | 12 failed checks |
 
-The comparator bench now drives the clock through the controller's output buffer, as the converter does. With
-that sharp edge the tail slip only halves the integration window, and the noise estimate grows by 5 to 7%
-("Tail-width slip no longer caught by the noise row"). No circuit fault that moves a figure of the model is caught
-at present.
+The rows on the faulty copies come from the CI run of c033eac. The comparator bench drives the clock through the
+controller's output buffer, as the converter does. With that sharp edge, and with the evaluation ended once the
+decision is held, the tail slip shortens the integration window from 1.04 to 0.65 ns at typical and moves the noise
+estimate from 0.326 to 0.312 mV rms there and from 0.398 to 0.370 mV rms at fast_hot ("Tail-width slip no longer caught by the noise row"). No
+circuit fault that moves a figure of the model is caught at present.
 
 ### Simulation cost
 
@@ -301,12 +311,24 @@ clock buffer, the bridges, the kit buffers and the comparator switch in steps of
 the bridges and the controller in d_cosim take 1 s for 96 clocks, and `linearize`, `wrdata` and the figure script
 take about 1.4 s a run.
 
-The sign-off runs every deck with `method=gear reltol=1e-4 abstol=1e-11 vntol=1e-5 chgtol=1e-15` and
-`set xtrtol=7`. The convert, track, calibration and power decks have TMAX 50 ns and the ripple deck 10 ns. ngspice lowers trtol from 7 to 1 wherever XSPICE devices
-are present, which xtrtol undoes, and the smaller chgtol lets the charge of the few-fF latch and buffer nodes
-limit their own step. The failure note "Whole-converter runs stopped at clock edges with NaN" gives the reason.
+The sign-off runs every deck with `method=gear reltol=1e-4 abstol=1e-11 vntol=1e-5 chgtol=1e-15 itl1=1000` and
+`set xtrtol=3`. Every converter deck has TMAX 50 ns. ngspice
+lowers trtol from 7 to 1 wherever XSPICE devices are present, and xtrtol sets it to 3 there, and the smaller chgtol
+lets the charge of the few-fF latch and buffer nodes limit their own step. The failure note "Whole-converter runs
+stopped at clock edges with NaN" gives the reason, and why xtrtol 7, which the tables below used, stopped runs
+with the comparator that ends its evaluation once decided. itl1 1000 gives the block decks' operating points at
+slow_cold more Newton iterations in each gmin step than the default 100.
 
-The convert run below has 96 clocks and uses the cells of commit 5174892. Each setting ran through `signoff sim`
+The comparator that ends its evaluation once decided costs more than the first one. Alone on the machine on
+2026-12-26, the 96-clock convert deck at typical took 682 s of CPU with the first comparator at xtrtol 7 and 991 s
+with the current one at xtrtol 3. Over the first 20 clocks the current one
+took 29,510 Newton iterations at xtrtol 7 and 36,385 at xtrtol 3. The array deck at typical took 490 to 504 s on
+the same day, where the table below gives 3.7 minutes, so the machine ran about twice as slow as on 2026-12-25.
+KLU in place of Sparse 1.3 changed the iterations of those 20 clocks by 0.1% and their time by 1%, and a transient
+iteration limit itl4 of 30 or 100 changed neither their iterations nor their time points.
+
+The tables below were measured with xtrtol 7 and the first comparator. The convert run below has 96 clocks and
+uses the cells of commit 5174892. Each setting ran through `signoff sim`
 on a copy of `signoff/adc.toml` that differs only in its `[spice]` options and the deck's TMAX, on 2026-12-25
 with other runs sharing the machine. Seconds are CPU time of one core.
 
@@ -334,9 +356,10 @@ with one change from the setting before.
 
 xtrtol 7 alone saves a quarter of the iterations, but it stopped the convert run at typical. chgtol 1e-15 takes
 the saving back on the small nodes, so the setting after costs what the setting before did. TMAX 50 ns removes the
-points that only the 10 ns limit placed between edges, 16% of the iterations, but with it the ripple run at
-typical stopped at 52.09 us on the extracted array, so the ripple deck keeps 10 ns. The other converter decks
-finished at every corner they run with 50 ns (table under "CPU time of CI"). Trapezoidal integration and
+points that only the 10 ns limit placed between edges, 16% of the iterations, but with it and xtrtol 7 the ripple
+run at typical stopped at 52.09 us on the extracted array. The other converter decks finished at every corner they
+run with 50 ns (table under "CPU time of CI"), and at xtrtol 3 so did the ripple deck, at all three corners with
+no code shift (`signoff sim`, 2026-12-27), which now has 50 ns too. Trapezoidal integration and
 reltol 1e-3 also save a fifth to a quarter and are not used. Trapezoidal integration stopped the ripple run at
 slow_cold before, and reltol 1e-3 accepts a Newton solution once its iterates agree within 0.6 mV on a 0.6 V
 node (0.4 LSB) and loosens every truncation tolerance tenfold. Saving every node costs 16%, so a deck saves only
@@ -391,5 +414,13 @@ drivers_unmirrored still read -64.0 LSB. If the code nearest zero error ever fal
 script stops, because the weights were not read there. The comparator bench's offset search ends 80 ns after the
 clock edge (14 s at fast_hot in place of about 100 s), and the six ripple phases run only for the row
 comparator_ripple, on its ten mismatch samples at typical.
+
+The comparator bench's copy for the noise analysis is in the circuit only until that analysis has run, because the
+deck sets a parameter that drops it at the next reset, so the offset searches simulate 63 devices in place of 114.
+On 2026-12-27, with other runs sharing the machine, a run with the ripple phases fell from about 200 s to 98 s at
+typical and a run without them from about 57 s to 22 s, with the same trip points on mismatch samples 1 and 2. The
+model in Icarus works out the array weights again only when the trim code changes or its parameters are loaded,
+and takes the held difference once for each decision: 76,353 conversions at typical took 130 s in place of 272 s,
+with the same codes.
 
 The design review of the plan is in `doc/design_review.rst`, and the design failures met are in `doc/failures/`.

@@ -67,29 +67,29 @@ not a comparison with earlier runs.
 
 ## Rows of the block benches
 
-The figures below come from the CI run of commit 9319426 (2026-12-26), with the bootstrapped sampler and the
-first comparator.
+The figures below come from the CI run of commit c033eac (2026-12-27), with the bootstrapped sampler and the
+comparator that ends its evaluation once decided.
 
 | Row | Figure | Limit | typical | slow_cold | fast_hot |
 |---|---|---|---|---|---|
 | sampler_gate_order | sampler_hold.gate_order_ns | at least 0 ns | 1.634 | 1.860 | 1.627 |
-| sampler_gate_order_lead | the same with s_outer 0.75 ns ahead | at least 0 ns | 0.935 | 1.183 | 0.913 |
+| sampler_gate_order_lead | the same with s_outer 0.75 ns ahead | at least 0 ns | 0.936 | 1.183 | 0.913 |
 | sampler_inner_latency | sampler_hold.inner_latency_ns | reported | 0.301 | 0.461 | 0.225 |
 | sampler_gain | sampler_hold.hold_gain | reported | 1.0002 | 0.99997 | 1.0006 |
-| sampler_track | sampler_track.error_lsb | at most 0.25 LSB | 0.0196 | 0.0129 | 0.0117 |
+| sampler_track | sampler_track.error_lsb | at most 0.25 LSB | 0.0197 | 0.0129 | 0.0116 |
 | sampler_track_delay | sampler_track.delay_ns | reported | 3.60 | 10.84 | 2.31 |
-| sampler_track_delay_curve | sampler_track.delay_curve_ns_per_v2 | reported | -0.123 | -0.136 | +0.012 |
+| sampler_track_delay_curve | sampler_track.delay_curve_ns_per_v2 | reported | -0.136 | -0.137 | +0.010 |
 | sampler_droop | sampler_droop.droop_lsb | at most 0.25 LSB | 0.032 | 0.0012 | 0.294, missed |
 | sampler_droop_low_supply | the same at vdd = 1.08 V | at most 0.25 LSB | | | 0.249 |
-| comparator_residual | sampler_droop.decision_loss_lsb | at most 0.25 LSB | 0.204 | 0.041 | 1.067, missed |
+| comparator_residual | sampler_droop.decision_loss_lsb | at most 0.25 LSB | 0.0000064 | 0.00056 | 0.00012 |
 | sampler_settle | sampler_settle.settle_lsb | at most 0.25 LSB | 0.00006 | 0 | 0.0026 |
 | sampler_reset | sampler_settle.reset_lsb | at most 0.25 LSB | 0 | 0 | 0 |
 | sampler_stress | sampler_settle.stress_v | at most 1.32 V | | | 1.409, missed |
-| comparator_decision | comparator_decision.decision_ns | at most 868 ns | 4.31 | 7.19 | 3.60 |
+| comparator_decision | comparator_decision.decision_ns | at most 868 ns | 4.72 | 7.90 | 3.90 |
 | comparator_ripple | comparator.ripple_shift_mv, 10 samples | within 0.78 mV | -0.039 to +0.039 | | |
 | cdac_lsb_low | cdac_lsb_range.lsb_low_v | at least 0.2 V | 0.1953, missed | 0.1953, missed | 0.1952, missed |
 | cdac_lsb_high | cdac_lsb_range.lsb_high_v | at most 1.0 V | 1.0048, missed | 1.0047, missed | 1.0049, missed |
-| drivers_settle | drivers_settle.settle_lsb | at most 0.1 LSB | 0.0025 | 0.0010 | 0.0159 |
+| drivers_settle | drivers_settle.settle_lsb | at most 0.1 LSB | 0.0024 | 0.0010 | 0.0159 |
 
 The limits are the lines of the plan's budget: top-plate droop at full scale 0.25 LSB, residual kickback 0.25 LSB,
 sampling settled to 0.25 LSB, tracking of a 20 kHz full-scale sine to 0.25 LSB after the best-fit gain and delay,
@@ -100,16 +100,18 @@ each of ten decisions at 0.76 V takes, after the comparator reset, less the idle
 residue move of the calibration one way, in both polarities, at trim codes 0 and 15. The bootstrapped switches'
 largest terminal voltage is read over the settling run.
 
-The rows missed at fast_hot stand in the list of open items. sampler_droop and comparator_residual come from the
-gate current of the first comparator's input pair, and a comparator that met both on this bench stopped the
-whole-converter runs ("Comparator gate current: attempts"). sampler_stress is a spike of well under 0.1 ns when
-tracking starts onto a plate that still holds the previous sample ("Sampler tracking and the bootstrapped
-switches"). cdac_lsb_low and cdac_lsb_high miss at every corner once every residue move is driven ("LSB-side nodes
-leave the reference band with every residue move").
+The rows missed at fast_hot stand in the list of open items. sampler_droop comes from the gate current of the idle
+comparator's input pair, whose idle state is still the first comparator's, and a comparator with a pair parked one
+diode below vdd that met it on this bench stopped the whole-converter runs ("Comparator gate current: attempts").
+comparator_residual is met since the comparator ends its evaluation once the decision is held. sampler_stress is a
+spike of well under 0.1 ns when tracking starts onto a plate that still holds the previous sample ("Sampler tracking
+and the bootstrapped switches"). cdac_lsb_low and cdac_lsb_high miss at every corner once every residue move is
+driven ("LSB-side nodes leave the reference band with every residue move").
 
 ## Crossings
 
-The crossings run each block's shortest bench at the corners between those of the sign-off. They are set in
+The crossings run each block's shortest bench at the corners between those of the sign-off, and the whole
+converter's convert bench, for its ten inputs about zero, at the two fast ones. They are set in
 `crossings/adc.toml`, which holds the same cells, [spice] options and references as `signoff/adc.toml`, its own
 rows with the limits above and the comparator's noise limit, and is kept out of `signoff/` so that CI does not run
 it. The array bench runs there on the extracted array, as in `signoff/cdac.toml`.
@@ -131,6 +133,52 @@ make -j3 crossings
 which runs `signoff sim crossings/adc.toml BENCH --corner C --out build/crossings/BENCH/C/run` for every bench and
 corner, three at once, keeps each result in `build/crossings/BENCH/C/result.txt`, prints every row and fails if a
 row is missed or a run stops.
+
+The convert bench ran at fast_cold_high and fast_hot_low on 2026-12-27, with the cells and decks of commit 3c636d4
+but for a comment in the droop deck and the comparator bench's noise copy, which then stayed in its offset searches
+(the CI run of c033eac gives the same comparator figures with it gone), as the targets
+`build/crossings/convert/C/result.txt` of `make crossings`. Its ten inputs about zero gave codes 510, 510, 511, 511,
+511, 512, 512, 512, 513 and 513 at both crossings, the codes of every corner of the sign-off, so
+midscale_missing_codes reads 0 there. The four inputs across the span gave 89, 344, 586, 954 at fast_cold_high and
+89, 344, 585, 954 at fast_hot_low, after 45.251 clocks of calibration at both.
+
+Results of the block benches at the crossings on 2026-12-27, with the same cells and decks (the comparator that ends
+its evaluation once decided), as the targets `build/crossings/BENCH/C/result.txt` of `make crossings`, five at once,
+with nothing else of the project's running but the two convert runs at the crossings. Every run finished, and the
+cdac_lsb_range targets ended with status 1 because their rows missed.
+
+| Row | Limit | slow_hot | fast_hot_low | fast_cold_high | slow_bcs | fast_wcs |
+|---|---|---|---|---|---|---|
+| sampler_gate_order | at least 0 ns | 2.341 | 1.973 | 1.275 | 1.770 | 1.530 |
+| sampler_gate_order_lead (s_outer 0.75 ns ahead) | at least 0 ns | 1.663 | 1.272 | 0.559 | 1.082 | 0.821 |
+| sampler_gain | reported | 1.00003 | 1.00041 | 1.00050 | 1.00003 | 1.00041 |
+| sampler_track | at most 0.25 LSB | 0.0124 | 0.0247 | 0.0168 | 0.0233 | 0.0119 |
+| sampler_droop | at most 0.25 LSB | 0.014 | 0.233 | 0.133 | 0.013 | 0.122 |
+| comparator_residual | at most 0.25 LSB | 0.0008 | 0.0009 | 0.0001 | 0.0001 | 0.0009 |
+| sampler_settle | at most 0.25 LSB | 0.00006 | 0.0027 | 0.0001 | 0 | 0.0004 |
+| sampler_reset | at most 0.25 LSB | 0 | 0.00006 | 0 | 0 | 0 |
+| sampler_settle.stress_v (against the corner's supply) | reported | 1.241 (1.08) | 1.176 (1.08) | 1.420 (1.32) | 1.360 (1.2) | 1.302 (1.2) |
+| comparator_decision | at most 868 ns | 6.92 | 4.03 | 3.65 | 6.36 | 3.86 |
+| comparator_noise | at most 0.5 mV rms | 0.350 | 0.387 | 0.314 | 0.318 | 0.333 |
+| comparator_offset | reported | 0.0098 mV | -0.0098 mV | -0.0098 mV | 0.0098 mV | -0.0098 mV |
+| cdac_lsb_low | at least 0.2 V | 0.1954, missed | 0.1957, missed | 0.1951, missed | 0.1953, missed | 0.1953, missed |
+| cdac_lsb_high | at most 1.0 V | 1.0047, missed | 1.0038, missed | 1.0048, missed | 1.0047, missed | 1.0048, missed |
+| drivers_settle | at most 0.1 LSB | 0.0017 | 0.0083 | 0.0071 | 0.0019 | 0.0058 |
+| array_weights | within 1 LSB | 0.164 | 0.167 | 0.169 | 0.184 | 0.154 |
+| trim code nearest zero (array bench) | reported | 8 | 8 | 8 | 7 | 8 |
+
+comparator_residual is now met at every crossing, a thousandth of an LSB at most, where the first comparator missed
+it at the three fast ones. The comparator decides 0.3 to 0.6 ns later than the first one, its noise estimate is
+0.007 to 0.009 mV lower, and its offset search ends one step of 0.0098 mV either side of zero. The sampler rows are
+those of the first comparator's runs below to the last digit but for sampler_gate_order_lead, sampler_track and
+sampler_settle.stress_v, which moved by at most 0.001 ns, 0.0002 LSB and 0.001 V. The same two rows miss as before, each already listed:
+
+- cdac_lsb_low and cdac_lsb_high miss by about 5 mV at every crossing, as at every corner of the sign-off.
+- The bootstrapped switches reach 1.420 V at fast_cold_high, against its 1.32 V supply, and 1.360 V at slow_bcs
+  and 1.302 V at fast_wcs, against 1.2 V. The row sampler_stress judges fast_hot only, and the excess at these
+  crossings has the cause given for it.
+
+The earlier results below are kept for comparison.
 
 Results of the crossing runs on 2026-12-26 at commit 9319426 (the bootstrapped sampler, the first comparator with
 its reworked bench, the array bench that moves every group at trim codes 5 to 10, and cdac_lsb_range with every
@@ -175,7 +223,7 @@ benches and the configurations described here). The sampler_droop bench was run 
 clocked run was given a smaller time step, and those figures are shown.
 
 These runs used the simulator options of that commit (gear, reltol 1e-4, abstol 1e-11, vntol 1e-5). The
-configuration now carries chgtol 1e-15 and xtrtol 7 as the sign-off does, and the crossings have not been run
+configuration now carries chgtol 1e-15 and xtrtol 3 as the sign-off does, and the crossings have not been run
 again with them.
 
 | Row | Limit | slow_hot | fast_hot_low | fast_cold_high | slow_bcs | fast_wcs |

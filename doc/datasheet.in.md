@@ -6,7 +6,7 @@
 
 pucsarcal is a 10-bit, 48 kS/s, fully differential successive-approximation ADC for the microphone channel of a wearable auscultation patch on IHP SG13G2. It runs from one 1.2 V supply on sg13_lv devices, takes a 576 kHz clock and spends 12 clocks on each conversion. Full scale is 1.6 V peak-to-peak differential with Vrefp at 1.0 V, Vrefn at 0.2 V and Vcm at 0.6 V, so one LSB is 1.5625 mV.
 
-The input is sampled on the top plates of a split cap_cmim array with Vcm-based switching, so the first decision needs no capacitor. A bridge capacitor joins the LSB sub-array to the MSB sub-array. Parasitics on the LSB-side node make the bridge's ideal value unreachable, so the bridge is drawn slightly large and a 4-bit array of switched loads trims it. At power-up the controller measures the LSB-side total against one MSB unit in both polarities, which cancels the comparator offset, and sets the trim code. It refines the code once and then converts continuously. The comparator is a StrongARM latch followed by an SR-NOR latch that holds the decision through the comparator's reset.
+The input is sampled on the top plates of a split cap_cmim array with Vcm-based switching, so the first decision needs no capacitor. A bridge capacitor joins the LSB sub-array to the MSB sub-array. Parasitics on the LSB-side node make the bridge's ideal value unreachable, so the bridge is drawn slightly large and a 4-bit array of switched loads trims it. At power-up the controller measures the LSB-side total against one MSB unit in both polarities, which cancels the comparator offset, and sets the trim code. It refines the code once and then converts continuously. The comparator is a StrongARM latch followed by an SR-NOR latch that holds the decision through the comparator's reset. Once the SR-NOR latch holds the decision, the comparator ends its evaluation and resets itself, so its input pair draws no gate current from the held top plates for the rest of the half clock.
 
 ```
  vinp --[sampler]--+-- topp --[MSB 16 8 4 2 1]--[Cb]--lsbp--[LSB 8 4 2 1 d]--[trim 8 4 2 1]
@@ -24,7 +24,7 @@ The input is sampled on the top plates of a split cap_cmim array with Vcm-based 
 | sampler | cells/sampler.spice | T-switch a side of two bootstrapped NMOS switches, inner switch opens first, midpoint tie to Vcm |
 | cdac | cells/cdac.spice, layout/cdac.py | split array, 16 Cu MSB side and 16 Cu LSB side with dummy, bridge, 4-bit trim, LSB-node reset |
 | drivers | cells/drivers.spice | three-level bottom-plate drivers, hold gating of single-sided calibration moves |
-| comparator | cells/comparator.spice | StrongARM, output inverters, SR-NOR latch with a defined state in reset |
+| comparator | cells/comparator.spice | StrongARM, output inverters, SR-NOR latch with a defined state in reset, done latch that ends the evaluation |
 | sar_adc | cells/sar_adc.spice | analog top with the controller's output buffers |
 | sar_controller | rtl/sar_controller.sv | calibration and SAR sequence, hardened with sg13g2_stdcell |
 | model | model/sar_adc_model.sv | real-number model of the analog blocks around the controller |
@@ -74,7 +74,7 @@ The table holds every row of the specification and of the project's own block ch
 
 ## Curves
 
-The model's figures come from its parameters of the same run at typical.
+The model's figures come from the same run at typical, with the model's terms measured on the block benches by `make model-terms` (`model/terms/typical.txt`).
 
 ![DNL and INL of the model after calibration](model_linearity.png)
 

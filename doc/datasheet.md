@@ -6,7 +6,7 @@
 
 pucsarcal is a 10-bit, 48 kS/s, fully differential successive-approximation ADC for the microphone channel of a wearable auscultation patch on IHP SG13G2. It runs from one 1.2 V supply on sg13_lv devices, takes a 576 kHz clock and spends 12 clocks on each conversion. Full scale is 1.6 V peak-to-peak differential with Vrefp at 1.0 V, Vrefn at 0.2 V and Vcm at 0.6 V, so one LSB is 1.5625 mV.
 
-The input is sampled on the top plates of a split cap_cmim array with Vcm-based switching, so the first decision needs no capacitor. A bridge capacitor joins the LSB sub-array to the MSB sub-array. Parasitics on the LSB-side node make the bridge's ideal value unreachable, so the bridge is drawn slightly large and a 4-bit array of switched loads trims it. At power-up the controller measures the LSB-side total against one MSB unit in both polarities, which cancels the comparator offset, and sets the trim code. It refines the code once and then converts continuously. The comparator is a StrongARM latch followed by an SR-NOR latch that holds the decision through the comparator's reset.
+The input is sampled on the top plates of a split cap_cmim array with Vcm-based switching, so the first decision needs no capacitor. A bridge capacitor joins the LSB sub-array to the MSB sub-array. Parasitics on the LSB-side node make the bridge's ideal value unreachable, so the bridge is drawn slightly large and a 4-bit array of switched loads trims it. At power-up the controller measures the LSB-side total against one MSB unit in both polarities, which cancels the comparator offset, and sets the trim code. It refines the code once and then converts continuously. The comparator is a StrongARM latch followed by an SR-NOR latch that holds the decision through the comparator's reset. Once the SR-NOR latch holds the decision, the comparator ends its evaluation and resets itself, so its input pair draws no gate current from the held top plates for the rest of the half clock.
 
 ```
  vinp --[sampler]--+-- topp --[MSB 16 8 4 2 1]--[Cb]--lsbp--[LSB 8 4 2 1 d]--[trim 8 4 2 1]
@@ -24,7 +24,7 @@ The input is sampled on the top plates of a split cap_cmim array with Vcm-based 
 | sampler | cells/sampler.spice | T-switch a side of two bootstrapped NMOS switches, inner switch opens first, midpoint tie to Vcm |
 | cdac | cells/cdac.spice, layout/cdac.py | split array, 16 Cu MSB side and 16 Cu LSB side with dummy, bridge, 4-bit trim, LSB-node reset |
 | drivers | cells/drivers.spice | three-level bottom-plate drivers, hold gating of single-sided calibration moves |
-| comparator | cells/comparator.spice | StrongARM, output inverters, SR-NOR latch with a defined state in reset |
+| comparator | cells/comparator.spice | StrongARM, output inverters, SR-NOR latch with a defined state in reset, done latch that ends the evaluation |
 | sar_adc | cells/sar_adc.spice | analog top with the controller's output buffers |
 | sar_controller | rtl/sar_controller.sv | calibration and SAR sequence, hardened with sg13g2_stdcell |
 | model | model/sar_adc_model.sv | real-number model of the analog blocks around the controller |
@@ -68,62 +68,65 @@ Calibration starts when rst_n is released and needs no action from you. Each pas
 
 ## Electrical characteristics
 
-The table holds every row of the specification and of the project's own block checks, at every corner where it is judged, from the CI run of 9319426. Corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, passives wcs) and fast_hot (ff, 1.32 V, 70 C, passives bcs). References come from the bench through 1 kOhm, the clock through 100 Ohm, the input through 1 kOhm a side. Mismatch rows give the worst of their fixed-seed samples. The margin is the distance to the nearest limit, positive inside it. Source names what was simulated: the transistors with the extracted array, a block's schematic, the real-number model, or the routed controller. The noise figures of clocked circuits are estimates from .noise, because ngspice has no periodic noise analysis.
+The table holds every row of the specification and of the project's own block checks, at every corner where it is judged, from the CI run of c033eac. Corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, passives wcs) and fast_hot (ff, 1.32 V, 70 C, passives bcs). References come from the bench through 1 kOhm, the clock through 100 Ohm, the input through 1 kOhm a side. Mismatch rows give the worst of their fixed-seed samples. The margin is the distance to the nearest limit, positive inside it. Source names what was simulated: the transistors with the extracted array, a block's schematic, the real-number model, or the routed controller. The noise figures of clocked circuits are estimates from .noise, because ngspice has no periodic noise analysis.
 
 | Row | Corner | Value | Unit | Limit | Margin | Source | Status |
 |---|---|---|---|---|---|---|---|
-| conversion_typical | typical | 0.73 | LSB | at most 2 | 1.27 | transistors with the extracted array | met |
+| conversion_typical | typical | 0.71 | LSB | at most 2 | 1.29 | transistors with the extracted array | met |
 | conversion | typical | 1 |  | at least 1 | 0 | transistors with the extracted array | met |
 | conversion | slow_cold | 1 |  | at least 1 | 0 | transistors with the extracted array | met |
 | conversion | fast_hot | 1 |  | at least 1 | 0 | transistors with the extracted array | met |
 | linearity | typical | 0.189 | LSB | at most 2 | 1.811 | transistors with the extracted array | met |
-| linearity | slow_cold | 0.362 | LSB | at most 2 | 1.638 | transistors with the extracted array | met |
-| linearity | fast_hot | 0.814 | LSB | at most 2 | 1.186 | transistors with the extracted array | met |
+| linearity | slow_cold | 0.139 | LSB | at most 2 | 1.861 | transistors with the extracted array | met |
+| linearity | fast_hot | 0.364 | LSB | at most 2 | 1.636 | transistors with the extracted array | met |
 | gain_error | typical | 4.76 | % | reported |  | transistors with the extracted array | reported |
-| gain_error | slow_cold | 4.418 | % | reported |  | transistors with the extracted array | reported |
-| gain_error | fast_hot | 4.941 | % | reported |  | transistors with the extracted array | reported |
+| gain_error | slow_cold | 4.537 | % | reported |  | transistors with the extracted array | reported |
+| gain_error | fast_hot | 5.268 | % | reported |  | transistors with the extracted array | reported |
 | offset_error | typical | -0.062 | LSB | reported |  | transistors with the extracted array | reported |
-| offset_error | slow_cold | -0.372 | LSB | reported |  | transistors with the extracted array | reported |
-| offset_error | fast_hot | 0.22 | LSB | reported |  | transistors with the extracted array | reported |
+| offset_error | slow_cold | -0.101 | LSB | reported |  | transistors with the extracted array | reported |
+| offset_error | fast_hot | 0.027 | LSB | reported |  | transistors with the extracted array | reported |
 | calibration_time | typical | 45.25 | clocks | at most 48 | 2.749 | transistors with the extracted array | met |
 | calibration_time | slow_cold | 45.25 | clocks | at most 48 | 2.749 | transistors with the extracted array | met |
 | calibration_time | fast_hot | 45.25 | clocks | at most 48 | 2.749 | transistors with the extracted array | met |
 | bridge_error | typical, worst of 10 samples | 0.117 | LSB | -1 to 1 | 0.883 | transistors with the extracted array | met |
 | supply_ripple | typical | 0 | LSB | at most 1 | 1 | transistors with the extracted array | met |
-| supply_ripple | slow_cold | 0.1667 | LSB | at most 1 | 0.8333 | transistors with the extracted array | met |
+| supply_ripple | slow_cold | 0 | LSB | at most 1 | 1 | transistors with the extracted array | met |
 | supply_ripple | fast_hot | 0 | LSB | at most 1 | 1 | transistors with the extracted array | met |
-| comparator_noise | typical | 0.334 | mV rms | at most 0.5 | 0.166 | schematic | met |
-| comparator_noise | slow_cold | 0.2799 | mV rms | at most 0.5 | 0.2201 | schematic | met |
-| comparator_noise | fast_hot | 0.407 | mV rms | at most 0.5 | 0.09301 | schematic | met |
-| comparator_offset | typical, sigma of 10 samples | 4.703 | mV | reported |  | schematic | reported |
-| power | typical | 3.75 | uW | at most 8 | 4.25 | extracted array and routed controller | met |
-| power_stretch | typical | 3.75 | uW | at most 4 | 0.25 | extracted array and routed controller | met (stretch) |
+| comparator_noise | typical | 0.3263 | mV rms | at most 0.5 | 0.1737 | schematic | met |
+| comparator_noise | slow_cold | 0.2732 | mV rms | at most 0.5 | 0.2268 | schematic | met |
+| comparator_noise | fast_hot | 0.3976 | mV rms | at most 0.5 | 0.1024 | schematic | met |
+| comparator_offset | typical, sigma of 10 samples | 4.618 | mV | reported |  | schematic | reported |
+| power | typical | 3.757 | uW | at most 8 | 4.243 | extracted array and routed controller | met |
+| power_stretch | typical | 3.757 | uW | at most 4 | 0.243 | extracted array and routed controller | met (stretch) |
 | model_agreement | typical | 0 | LSB | at most 1 | 1 | model | met |
 | model_agreement | slow_cold | 1 | LSB | at most 1 | 0 | model | met |
 | model_agreement | fast_hot | 1 | LSB | at most 1 | 0 | model | met |
-| model_sndr | typical | 57.87 | dB | at least 57 | 0.87 | model | met (stretch) |
-| model_sndr | slow_cold | 57.29 | dB | at least 57 | 0.29 | model | met (stretch) |
-| model_sndr | fast_hot | 54.95 | dB | at least 57 | -2.05 | model | missed (stretch) |
-| model_dnl | typical | 0.453 | LSB | reported |  | model | reported |
+| model_sndr | typical | 58.32 | dB | at least 57 | 1.32 | model | met (stretch) |
+| model_sndr | slow_cold | 57.38 | dB | at least 57 | 0.38 | model | met (stretch) |
+| model_sndr | fast_hot | 57.25 | dB | at least 57 | 0.25 | model | met (stretch) |
+| model_dnl | typical | 0.437 | LSB | reported |  | model | reported |
 | model_dnl | slow_cold | 0.734 | LSB | reported |  | model | reported |
-| model_dnl | fast_hot | 0.751 | LSB | reported |  | model | reported |
-| model_inl | typical | 0.757 | LSB | reported |  | model | reported |
-| model_inl | slow_cold | 0.918 | LSB | reported |  | model | reported |
-| model_inl | fast_hot | 1.352 | LSB | reported |  | model | reported |
+| model_dnl | fast_hot | 0.313 | LSB | reported |  | model | reported |
+| model_inl | typical | 0.629 | LSB | reported |  | model | reported |
+| model_inl | slow_cold | 0.886 | LSB | reported |  | model | reported |
+| model_inl | fast_hot | 0.663 | LSB | reported |  | model | reported |
 | logic_bench | logic simulation | 0 |  | at most 0 | 0 | model and RTL | met |
 | logic_reset | logic simulation | 0 |  | at most 0 | 0 | model and RTL | met |
 | flow_violations | flow's slow and fast, 5% derate | 0 |  | at most 0 | 0 | routed controller | met |
 | flow_setup_slack | flow's slow and fast, 5% derate | 18.32 | ns | at least 0 | 18.32 | routed controller | met |
 | flow_hold_slack | flow's slow and fast, 5% derate | 0.102 | ns | at least 0 | 0.102 | routed controller | met |
-| model_sndr_20k | typical | 57.84 | dB | reported |  | model | reported |
-| model_sndr_20k | slow_cold | 57.31 | dB | reported |  | model | reported |
-| model_sndr_20k | fast_hot | 55.05 | dB | reported |  | model | reported |
+| midscale_missing_codes | typical | 0 | codes | at most 0 | 0 | transistors with the extracted array | met |
+| midscale_missing_codes | slow_cold | 0 | codes | at most 0 | 0 | transistors with the extracted array | met |
+| midscale_missing_codes | fast_hot | 0 | codes | at most 0 | 0 | transistors with the extracted array | met |
+| model_sndr_20k | typical | 58.3 | dB | reported |  | model | reported |
+| model_sndr_20k | slow_cold | 57.47 | dB | reported |  | model | reported |
+| model_sndr_20k | fast_hot | 57.47 | dB | reported |  | model | reported |
 | bridge_error_skewed_large | typical bridge_skew=0.15 offset_mv=40 | -0.239 | LSB | -1 to 1 | 0.761 | transistors with the extracted array | met |
 | bridge_error_skewed_small | typical bridge_skew=-0.15 offset_mv=-40 | -0.193 | LSB | -1 to 1 | 0.807 | transistors with the extracted array | met |
 | sampler_gate_order | typical | 1.634 | ns | at least 0 | 1.634 | transistors with the extracted array | met |
 | sampler_gate_order | slow_cold | 1.86 | ns | at least 0 | 1.86 | transistors with the extracted array | met |
 | sampler_gate_order | fast_hot | 1.627 | ns | at least 0 | 1.627 | transistors with the extracted array | met |
-| sampler_gate_order_lead | typical outer_lead=0.75n | 0.935 | ns | at least 0 | 0.935 | transistors with the extracted array | met |
+| sampler_gate_order_lead | typical outer_lead=0.75n | 0.936 | ns | at least 0 | 0.936 | transistors with the extracted array | met |
 | sampler_gate_order_lead | slow_cold outer_lead=0.75n | 1.183 | ns | at least 0 | 1.183 | transistors with the extracted array | met |
 | sampler_gate_order_lead | fast_hot outer_lead=0.75n | 0.913 | ns | at least 0 | 0.913 | transistors with the extracted array | met |
 | sampler_inner_latency | typical | 0.301 | ns | reported |  | transistors with the extracted array | reported |
@@ -133,49 +136,49 @@ The table holds every row of the specification and of the project's own block ch
 | sampler_gain | slow_cold | 1 |  | reported |  | transistors with the extracted array | reported |
 | sampler_gain | fast_hot | 1.001 |  | reported |  | transistors with the extracted array | reported |
 | sampler_droop | typical | 0.03187 | LSB | at most 0.25 | 0.2181 | transistors with the extracted array | met |
-| sampler_droop | slow_cold | 0.001216 | LSB | at most 0.25 | 0.2488 | transistors with the extracted array | met |
-| sampler_droop | fast_hot | 0.2942 | LSB | at most 0.25 | -0.04421 | transistors with the extracted array | missed |
+| sampler_droop | slow_cold | 0.001152 | LSB | at most 0.25 | 0.2488 | transistors with the extracted array | met |
+| sampler_droop | fast_hot | 0.2943 | LSB | at most 0.25 | -0.04427 | transistors with the extracted array | missed |
 | sampler_droop_low_supply | fast_hot vdd=1.08 | 0.2488 | LSB | at most 0.25 | 0.001232 | transistors with the extracted array | met |
-| comparator_residual | typical | 0.2039 | LSB | at most 0.25 | 0.04606 | transistors with the extracted array | met |
-| comparator_residual | slow_cold | 0.04092 | LSB | at most 0.25 | 0.2091 | transistors with the extracted array | met |
-| comparator_residual | fast_hot | 1.067 | LSB | at most 0.25 | -0.8166 | transistors with the extracted array | missed |
+| comparator_residual | typical | 6.400e-06 | LSB | at most 0.25 | 0.25 | transistors with the extracted array | met |
+| comparator_residual | slow_cold | 5.568e-04 | LSB | at most 0.25 | 0.2494 | transistors with the extracted array | met |
+| comparator_residual | fast_hot | 1.152e-04 | LSB | at most 0.25 | 0.2499 | transistors with the extracted array | met |
 | sampler_settle | typical | 6.400e-05 | LSB | at most 0.25 | 0.2499 | transistors with the extracted array | met |
 | sampler_settle | slow_cold | 0 | LSB | at most 0.25 | 0.25 | transistors with the extracted array | met |
 | sampler_settle | fast_hot | 0.002624 | LSB | at most 0.25 | 0.2474 | transistors with the extracted array | met |
-| sampler_track | typical | 0.0196 | LSB | at most 0.25 | 0.2304 | transistors with the extracted array | met |
+| sampler_track | typical | 0.0197 | LSB | at most 0.25 | 0.2303 | transistors with the extracted array | met |
 | sampler_track | slow_cold | 0.0129 | LSB | at most 0.25 | 0.2371 | transistors with the extracted array | met |
-| sampler_track | fast_hot | 0.0117 | LSB | at most 0.25 | 0.2383 | transistors with the extracted array | met |
-| sampler_track_delay | typical | 3.6 | ns | reported |  | transistors with the extracted array | reported |
+| sampler_track | fast_hot | 0.0116 | LSB | at most 0.25 | 0.2384 | transistors with the extracted array | met |
+| sampler_track_delay | typical | 3.601 | ns | reported |  | transistors with the extracted array | reported |
 | sampler_track_delay | slow_cold | 10.84 | ns | reported |  | transistors with the extracted array | reported |
 | sampler_track_delay | fast_hot | 2.311 | ns | reported |  | transistors with the extracted array | reported |
-| sampler_track_delay_curve | typical | -0.123 | ns/V^2 | reported |  | transistors with the extracted array | reported |
-| sampler_track_delay_curve | slow_cold | -0.136 | ns/V^2 | reported |  | transistors with the extracted array | reported |
-| sampler_track_delay_curve | fast_hot | 0.012 | ns/V^2 | reported |  | transistors with the extracted array | reported |
+| sampler_track_delay_curve | typical | -0.136 | ns/V^2 | reported |  | transistors with the extracted array | reported |
+| sampler_track_delay_curve | slow_cold | -0.137 | ns/V^2 | reported |  | transistors with the extracted array | reported |
+| sampler_track_delay_curve | fast_hot | 0.01 | ns/V^2 | reported |  | transistors with the extracted array | reported |
 | sampler_stress | fast_hot | 1.409 | V | at most 1.32 | -0.0893 | transistors with the extracted array | missed |
 | sampler_stress_bulk | fast_hot | 2.103 | V | reported |  | transistors with the extracted array | reported |
 | sampler_reset | typical | 0 | LSB | at most 0.25 | 0.25 | transistors with the extracted array | met |
 | sampler_reset | slow_cold | 0 | LSB | at most 0.25 | 0.25 | transistors with the extracted array | met |
 | sampler_reset | fast_hot | 0 | LSB | at most 0.25 | 0.25 | transistors with the extracted array | met |
-| comparator_ripple | typical ripple_read=1, worst of 10 samples | -0.03907 | mV | -0.78 to 0.78 | 0.7409 | schematic | met |
-| comparator_decision | typical | 4.314 | ns | at most 868 | 863.7 | schematic | met |
-| comparator_decision | slow_cold | 7.195 | ns | at most 868 | 860.8 | schematic | met |
-| comparator_decision | fast_hot | 3.6 | ns | at most 868 | 864.4 | schematic | met |
+| comparator_ripple | typical ripple_read=1, worst of 10 samples | 0.03907 | mV | -0.78 to 0.78 | 0.7409 | schematic | met |
+| comparator_decision | typical | 4.722 | ns | at most 868 | 863.3 | schematic | met |
+| comparator_decision | slow_cold | 7.905 | ns | at most 868 | 860.1 | schematic | met |
+| comparator_decision | fast_hot | 3.9 | ns | at most 868 | 864.1 | schematic | met |
 | cdac_lsb_low | typical | 0.1953 | V | at least 0.2 | -0.004733 | transistors with the extracted array | missed |
 | cdac_lsb_low | slow_cold | 0.1953 | V | at least 0.2 | -0.004658 | transistors with the extracted array | missed |
 | cdac_lsb_low | fast_hot | 0.1952 | V | at least 0.2 | -0.004846 | transistors with the extracted array | missed |
 | cdac_lsb_high | typical | 1.005 | V | at most 1 | -0.004749 | transistors with the extracted array | missed |
 | cdac_lsb_high | slow_cold | 1.005 | V | at most 1 | -0.004699 | transistors with the extracted array | missed |
 | cdac_lsb_high | fast_hot | 1.005 | V | at most 1 | -0.00487 | transistors with the extracted array | missed |
-| drivers_settle | typical | 0.002496 | LSB | at most 0.1 | 0.0975 | transistors with the extracted array | met |
+| drivers_settle | typical | 0.002432 | LSB | at most 0.1 | 0.09757 | transistors with the extracted array | met |
 | drivers_settle | slow_cold | 0.001024 | LSB | at most 0.1 | 0.09898 | transistors with the extracted array | met |
 | drivers_settle | fast_hot | 0.01587 | LSB | at most 0.1 | 0.08413 | transistors with the extracted array | met |
 | array_weights | typical | 0.169 | LSB | -1 to 1 | 0.831 | extracted array | met |
-| array_weights | slow_cold | 0.24 | LSB | -1 to 1 | 0.76 | extracted array | met |
+| array_weights | slow_cold | 0.241 | LSB | -1 to 1 | 0.759 | extracted array | met |
 | array_weights | fast_hot | 0.185 | LSB | -1 to 1 | 0.815 | extracted array | met |
 
 ## Curves
 
-The model's figures come from its parameters of the same run at typical.
+The model's figures come from the same run at typical, with the model's terms measured on the block benches by `make model-terms` (`model/terms/typical.txt`).
 
 ![DNL and INL of the model after calibration](model_linearity.png)
 

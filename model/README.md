@@ -3,7 +3,16 @@
 `sar_adc_model.sv` stands for the sampler, the split array and the comparator of the converter in a chip
 simulation, around the unchanged controller of `rtl/`. It reads its parameters from a text file, one `name value`
 a line, and every parameter must be given once. The model bench (`scripts/model_bench.py`) writes that file at each
-corner from transistor runs of the block benches, and you can write one of your own for a chip simulation.
+corner from the terms in `terms/CORNER.txt` and the corner's own values, and you can write one of your own for a
+chip simulation.
+The model keeps the array weights at the present trim code and works them out again when the code changes. To
+change parameters during a run, call the `load_parameters` task with a new file, which also drops the kept weights.
+
+`make model-terms` measures the terms on transistor runs of the block benches at each corner of the sign-off
+(`scripts/model_terms.py`, under `signoff sim checks/model_terms.toml terms`) and writes `terms/CORNER.txt`, which
+are generated files. Each names the digests of the cell netlists, the array's layout script, the simulator settings
+and the block decks that it was measured on, and the model bench fails where one of those files has changed since. The corner's references,
+temperature and seed, and the top-plate capacitance of the extracted array, come from the sign-off's run.
 
 The input is the differential voltage `vin` with its time derivative `vin_slope` (V/s). Drive `vin_slope` with the
 input's slope at the sampling instant, or with zero for an input that is held over the conversion.

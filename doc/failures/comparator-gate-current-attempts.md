@@ -103,8 +103,10 @@ Attempt 4 failed on the level of the park node, which a stack of weakly biased d
 tail's leakage, and on a pair still too wide.
 
 ## Fix
-Not mended in the converter. Attempt 5 meets the three rows on its block benches with margin, and its output
-stage and done latch stop the whole-converter transient near a slow decision. A comparator that ends its
-evaluation must first give an output that resolves as fast as the first one after a decision near zero, and pass
-the convert, calibration, ripple, track, power and model benches at every corner. Until then the rows
-sampler_droop and comparator_residual stand in the list of open items with the first comparator's figures.
+The channel under a held plate is mended in the converter. The comparator keeps the first one's StrongARM stage,
+input pair and idle state, and ends its evaluation once the output latch holds the decision, through a done latch
+on a second tail device and a second set of precharge switches ("Codes 511 and 512 missing at fast_hot"). That
+meets comparator_residual at every corner. The idle state is the first comparator's, with the pair's drains at
+vdd, so sampler_droop still misses at fast_hot with 0.294 LSB and stands in the list of open items. Parking a
+narrow pair one diode below vdd (attempt 5) is the remedy found for it, and its output stage stopped the
+whole-converter runs.

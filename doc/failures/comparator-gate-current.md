@@ -14,6 +14,7 @@ tunnelling). The comparator clock stays high for the whole low half of the syste
 decided.
 
 ## Fix
-Not mended. A comparator that ends its evaluation once the output latch holds the decision took the loss to
-0.0011 LSB a decision at fast_hot on the droop bench, and stopped the whole-converter runs (attempts 5 and 6 in
-"Comparator gate current: attempts"). The row comparator_residual stands in the list of open items.
+The comparator now ends its evaluation once the output latch holds the decision, so the channel lasts a few ns
+instead of the half clock. The droop bench reads 0.00012 LSB a decision at fast_hot, 0.0000064 LSB at typical
+and 0.00056 LSB at slow_cold (`signoff sim signoff/adc.toml sampler_droop --corner C`, 2026-12-26). The
+attempts are in "Comparator gate current: attempts" and "Codes 511 and 512 missing at fast_hot".

@@ -13,8 +13,12 @@ comparator_noise went from pass to fail.
 ## Cause
 The window is measured from the clock's crossing of vdd/2 at the comparator, and the buffer's sharp edge
 starts the tail at full drive. The 0.5 um tail already reaches the pair's current limit within the window, so a
-tail ten times wider only halves the window (0.95 to 0.42 ns at typical), and the noise estimate grows with
-about the fourth root of the current.
+tail ten times wider shortens the window by only a third to a half, and the noise estimate moves by a few
+percent, because the wider bandwidth and the pair's higher transconductance nearly cancel. With the comparator
+that ends its evaluation once decided, the window went from 1.04 to 0.65 ns at typical and from 0.80 to 0.52 ns
+at fast_hot, and the estimate fell from 0.326 to 0.312 mV rms at typical, from 0.273 to 0.266 mV at slow_cold and
+from 0.398 to 0.370 mV at fast_hot (`signoff sim signoff/adc.toml comparator --corner C --samples 0` on a patched
+copy, 2026-12-26).
 
 ## Fix
 None that keeps the bench as the converter drives the comparator. The fault stays in the configuration and in

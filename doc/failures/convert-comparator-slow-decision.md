@@ -19,8 +19,8 @@ through the calibration and the four inputs and gave codes 89, 344, 585 and 954,
 failing step was not traced.
 
 ## Fix
-Not mended. With the bridge at the input levels of a kit cell and the bootstrapped sampler, the run still stopped
-at 100.71 us at typical and 36.48 us at slow_cold (TMAX 50 ns), so the bridge was not the whole cause and the
-harness keeps its single threshold. The first comparator is back in `cells/comparator.spice`. A comparator that
-ends its evaluation needs an output that resolves quickly after a decision near zero, and the convert, track,
-ripple, calibration, power and model benches must then be run again at every corner.
+The comparator in the converter keeps the first comparator's StrongARM stage, which decides a 0.2 mV input in
+3.9 to 7.9 ns, and ends its evaluation with a done latch that acts only after the output latch holds the
+decision. The harness keeps its single threshold at vdd/2. With that comparator the convert and midscale benches
+finished at every corner ("Codes 511 and 512 missing at fast_hot"), where two forms of the done latch with an
+enable gate had stopped at slow_cold at a falling clock edge.

@@ -26,3 +26,32 @@ With it the convert run finished at slow_cold, where it had stopped, and at typi
 array at slow_cold, with the same codes and figures. TMAX stays at 10 ns, because every setting with 50 ns stopped
 at least once. Step control only moves the failing edge, so this fix lowers the odds of a stop and does not rule
 one out.
+
+With the comparator that ends its evaluation once decided, xtrtol 7 stopped two runs of a CI run on 2026-12-26, of a
+commit that did not land: the ripple run at slow_cold at 177.96 us, at a rising clock edge, and the calibration run of
+mismatch sample 8 at 29.52 us, 8 ns after a falling clock edge. A copy of its deck with the comparator's nodes saved,
+run in ngspice, stopped at the same point, in the middle of a regeneration on a residue of -0.2 mV with latp and latn
+near 0.8 V. 0.5 fF of wire load on the tail's foot and on the done latch's stack node, which float for part of each
+clock, let that run pass at xtrtol 7, but in the next CI run, of another commit that did not land, the track run at
+typical then stopped at 52.09 us in the same way: 8 ns after a falling clock edge, regenerating on a residue near
+zero, with latp and latn at 0.79 and 0.82 V and the foot and done-latch nodes at rest. The first comparator stopped
+the ripple run at the same 52.09 us with TMAX 50 ns. Step control alone moves these stops, so the loads were taken out
+again and the configurations set xtrtol to 3, at about 23% more Newton iterations (36,385 against 29,510 over the
+first 20 clocks of the convert deck at typical). With xtrtol 3 the sample 8 run and the track run passed those points
+(2026-12-26).
+
+Copies of the stopped runs' decks also ran in ngspice beside other runs on 2026-12-26. At xtrtol 7 with cshunt 1e-17
+(a 0.01 fF capacitor on every node) the track run stopped earlier, at 34.73 us, 8 ns after a falling clock edge in
+the same regeneration. The sample 8 run with the same cshunt passed its stop point and reached 36 us. At xtrtol 5
+the track run to 53 us and to 60 us with cshunt 1e-17, 3e-18 and 1e-18, the sample 8 run to 36 us and to 45 us with
+cshunt 1e-17 and 1e-18, and the run of mismatch sample 3 to 60 us all finished. xtrtol 5 took 32,580 Newton
+iterations over the first 20 clocks of the convert deck at typical, 10% fewer than xtrtol 3. No whole sign-off has
+run at xtrtol 5.
+
+On 2026-12-27 copies of the convert deck at typical, cut to its first 61 clocks (power-up, calibration and the first
+conversion), ran six at a time with one setting changed each. The sign-off's setting took 331 s of CPU and 121,032
+Newton iterations. xtrtol 5 took 281 s, xtrtol 7 261 s, the default chgtol of 1e-14 212 s and trapezoidal integration
+255 s, and each gave the same trim code and first code, with the top-plate difference within 8 uV of the sign-off's
+setting at eleven instants. reltol 1e-3 stopped with "timestep too small" at 67.71 us, in the calibration, and reltol
+5e-4 at 100.70 us, in the first conversion, and reltol 5e-4 with xtrtol 7 finished in 192 s. None is used, because the
+default chgtol and xtrtol 7 are the settings that stopped whole runs before, and a looser reltol stopped this one.

@@ -15,6 +15,10 @@ sampler before its wire loads, 2026-12-25) the model gave the transistors' codes
 twice the loss that a conversion sees.
 
 ## Fix
-Not mended. The terms stay as the bench reads them, because no factor was found to justify another value. The
-loss comes from the first comparator's input pair, and a comparator that ends its evaluation once decided would
-take it to about 0.001 LSB a decision, which leaves nothing for the model to misjudge.
+The comparator that ends its evaluation once decided takes the loss a decision that the droop bench reads at
+fast_hot from 1.07 LSB at 0.76 V to 4.6 ppm of the held difference, about 0.002 LSB (a CI run on 2026-12-26, of a commit that did not land), so the
+model's holding terms hardly move its codes now. In that run the model without noise gave 89, 344, 585 and 954 at
+typical, 90, 345, 585 and 953 at slow_cold and 88, 343, 586 and 956 at fast_hot, where the transistors gave 89,
+344, 585 and 954, 90, 344, 585 and 953 and 87, 343, 586 and 956. model_agreement therefore still reads 1 LSB at
+slow_cold and fast_hot, each from one input, and that difference does not come from the decision loss. Its cause
+has not been looked for. The model's SNDR at fast_hot is 57.25 dB, above the 57 dB stretch limit.
