@@ -104,15 +104,21 @@ model-terms: cosim $(CDAC_GDS)
 	    echo "model-terms: $$corner, log in build/model-terms/$$corner.log"; \
 	    MODEL_TERMS_RUN="$(MODEL_TERMS_RUN)" signoff sim checks/model_terms.toml terms --corner $$corner \
 	        --out build/model-terms/$$corner > build/model-terms/$$corner.log 2>&1 & \
-	    pids="$$pids $$!"; \
+	    pids="$$pids $$corner:$$!"; \
 	done; \
-	failed=0; for pid in $$pids; do wait $$pid || failed=1; done; \
+	failed=""; for entry in $$pids; do wait $${entry#*:} || failed="$$failed $${entry%%:*}"; done; \
 	for corner in $(MODEL_TERM_CORNERS); do \
-	    terms=build/model-terms/$$corner/spec/terms/$$corner/model_terms.txt; \
-	    if [ $$failed = 0 ] && [ -f $$terms ]; then cp $$terms model/terms/$$corner.txt; \
-	    else echo "model-terms: FAILED at $$corner, see build/model-terms/$$corner.log"; failed=1; fi; \
+	    [ -f build/model-terms/$$corner/spec/terms/$$corner/model_terms.txt ] && continue; \
+	    case " $$failed " in *" $$corner "*) ;; *) failed="$$failed $$corner";; esac; \
 	done; \
-	[ $$failed = 0 ] && echo "model-terms: wrote model/terms/*.txt"
+	if [ -n "$$failed" ]; then \
+	    for corner in $$failed; do echo "model-terms: FAILED at $$corner, see build/model-terms/$$corner.log"; done; \
+	    echo "model-terms: no terms copied, so that every corner's terms come from one run"; exit 1; \
+	fi; \
+	for corner in $(MODEL_TERM_CORNERS); do \
+	    cp build/model-terms/$$corner/spec/terms/$$corner/model_terms.txt model/terms/$$corner.txt; \
+	done; \
+	echo "model-terms: wrote model/terms/*.txt"
 
 # measurement scripts
 .PHONY: measure-test

@@ -9,24 +9,17 @@ import math
 import os
 import re
 import resource
-import signal
 import subprocess
 import time
 from pathlib import Path
 
+import deck_runs
 import measure
 import model_figures
 import model_terms
 
 ROOT = Path(__file__).resolve().parent.parent
-DECKS = {
-    "convert": "benches/convert.sp",
-    "array": "benches/array.sp",
-    "comparator": "benches/comparator.sp",
-    "sampler_hold": "benches/blocks/sampler_hold.sp",
-    "sampler_droop": "benches/blocks/sampler_droop.sp",
-    "sampler_track": "benches/blocks/sampler_track.sp",
-}
+CONVERT_DECK = "benches/convert.sp"
 TERMS = "model/terms/{corner}.txt"
 CONVERT_NAMES = ["rst_n", "cal_done", "valid", *(f"data{bit}" for bit in range(9, -1, -1)), "vinp_s", "vinn_s"]
 TRIM_NAMES = ["trim3", "trim2", "trim1", "trim0"]
@@ -43,93 +36,22 @@ def say(text):
     print(f"model bench: {text}", flush=True)
 
 
-# decks
+# the converter deck
 
-def deck_lines(path, netlist_cells):
-    """A deck's lines with the project's includes read in, less the files of cells that the netlist holds."""
-    text = re.sub(r"\$ROOT\b|\$\{ROOT\}", str(ROOT), path.read_text())
-    for line in text.splitlines():
-        include = re.match(r"""(?i)\s*\.include\s+["']?([^"'\s]+)""", line)
-        if include:
-            target = (path.parent / include[1]).resolve()
-            if not target.exists():
-                raise measure.MeasureError(f"{path}: included file {include[1]} is missing")
-            defined = re.findall(r"(?im)^\s*\.subckt\s+(\S+)", target.read_text())
-            if not any(name.lower() in netlist_cells for name in defined):
-                yield from deck_lines(target, netlist_cells)
-            continue
-        if re.fullmatch(r"(?i)\s*\.end\s*", line):
-            continue
-        yield line
-
-
-def build_deck(name, folder, header, netlist):
-    """The deck as the sign-off would run it, after the corner's header and the netlist."""
-    netlist_cells = {cell.lower() for cell in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", netlist.read_text())}
-    lines = list(deck_lines(ROOT / DECKS[name], netlist_cells))[1:]
-    if name == "convert":
-        # stop after the four inputs across the span, which the model converts too
-        counts = [index for index, line in enumerate(lines) if re.fullmatch(r"\.param nconv = \d+", line.strip())]
-        if len(counts) != 1:
-            raise measure.MeasureError(f"{DECKS[name]} sets nconv {len(counts)} times where once was expected")
-        lines[counts[0]] = f".param nconv = {DC_INPUTS}"
-        # record the trim code too, to set the transistors' calibration beside the model's
-        end = max(index for index, line in enumerate(lines) if line.strip().lower() == ".endc")
-        lines.insert(end, f"wrdata convert_trim.txt {' '.join(f'v({node})' for node in TRIM_NAMES)}")
-        lines.insert(0, f".save {' '.join(f'v({node})' for node in TRIM_NAMES)}")
-    text = [f"* model bench: {name}", f'.include "{header}"', f'.include "{netlist}"', *lines, ".end"]
-    (folder / "run.sp").write_text("\n".join(text) + "\n")
-
-
-# transistor runs
-
-class Runs:
-    """ngspice runs, at most workers at a time, each on one thread in its own folder."""
-
-    def __init__(self, names, top, header, netlist, workers=1):
-        self.workers = workers
-        self.waiting = list(names)
-        self.running = {}
-        self.finished = {}
-        self.top, self.header, self.netlist = top, header, netlist
-
-    def fill(self):
-        while self.waiting and len(self.running) < self.workers:
-            name = self.waiting.pop(0)
-            folder = self.top / name
-            folder.mkdir(parents=True, exist_ok=True)
-            build_deck(name, folder, self.header, self.netlist)
-            log = open(folder / "run.log", "w")
-            process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
-                                       stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-            log.close()
-            self.running[process.pid] = (name, time.time())
-            print(f"ngspice: started the {name} deck in {folder.name}/", flush=True)
-
-    def wait_for(self, wanted):
-        """Wait until every wanted run has finished; a failed run ends the bench."""
-        self.fill()
-        while not all(name in self.finished for name in wanted):
-            pid, status, usage = os.wait4(-1, 0)
-            if pid not in self.running:
-                continue
-            name, start = self.running.pop(pid)
-            code = os.waitstatus_to_exitcode(status)
-            log = (self.top / name / "run.log").read_text(errors="replace")
-            errors = model_figures.simulation_errors(log)
-            if code != 0 or errors:
-                raise measure.MeasureError(f"the {name} deck failed (exit {code}): "
-                                           f"{errors[0] if errors else 'see its run.log'}")
-            self.finished[name] = {"wall": time.time() - start, "cpu": usage.ru_utime + usage.ru_stime, "log": log}
-            print(f"ngspice: the {name} deck finished in {self.finished[name]['wall']:.0f} s", flush=True)
-            self.fill()
-
-    def stop(self):
-        for pid in self.running:
-            try:
-                os.kill(pid, signal.SIGTERM)
-            except ProcessLookupError:
-                pass
+def convert_edit(lines):
+    """Stop the convert deck after the four inputs across the span, which the model converts too, and record the
+    trim code beside the codes."""
+    counts = [index for index, line in enumerate(lines) if re.fullmatch(r"\.param nconv = \d+", line.strip())]
+    if len(counts) != 1:
+        raise measure.MeasureError(f"{CONVERT_DECK} sets nconv {len(counts)} times where once was expected")
+    lines = list(lines)
+    lines[counts[0]] = f".param nconv = {DC_INPUTS}"
+    ends = [index for index, line in enumerate(lines) if line.strip().lower() == ".endc"]
+    if not ends:
+        raise measure.MeasureError(f"{CONVERT_DECK} has no .endc")
+    lines.insert(ends[-1], f"wrdata convert_trim.txt {' '.join(f'v({node})' for node in TRIM_NAMES)}")
+    lines.insert(0, f".save {' '.join(f'v({node})' for node in TRIM_NAMES)}")
+    return lines
 
 
 def transistor_conversions(folder):
@@ -195,7 +117,7 @@ def main():
     parameters = {key: terms[key] for key in model_terms.TERM_KEYS}
     parameters["top_capacitance_f"] = model_figures.top_capacitance(netlist.read_text(), header.read_text())
     parameters.update(temperature_c=temperature, vrefp=vrefp, vrefn=vrefn, vcm=vcm, seed=seed)
-    runs = Runs(["convert"], top, header, netlist)
+    runs = deck_runs.Runs({"convert": (CONVERT_DECK, convert_edit)}, top, header, netlist)
     try:
         runs.fill()
         model_folder = top / "model"
@@ -210,9 +132,9 @@ def main():
         ramp = model_figures.ramp_inputs(-(0.5 + RAMP_OVERDRIVE) * span, (0.5 + RAMP_OVERDRIVE) * span, ramp_count)
         # take the input levels from the converter deck, whose record comes last
         deck_levels = [float(value) for value in re.findall(r"(?m)^\.param vd\d = (\S+)",
-                                                            (ROOT / DECKS["convert"]).read_text())]
+                                                            (ROOT / CONVERT_DECK).read_text())]
         if len(deck_levels) != DC_INPUTS:
-            raise measure.MeasureError(f"{DECKS['convert']} sets {len(deck_levels)} inputs, not {DC_INPUTS}")
+            raise measure.MeasureError(f"{CONVERT_DECK} sets {len(deck_levels)} inputs, not {DC_INPUTS}")
         # compile the model while the converter deck runs on
         model_start = time.time()
         program = compile_model(model_folder)

@@ -11,14 +11,20 @@ import time
 from pathlib import Path
 
 import array_figures
+import deck_runs
 import measure
-import model_bench
 import model_figures
 import sampler_track_figures
 
 ROOT = Path(__file__).resolve().parent.parent
 WORKERS = 2
-BLOCK_DECKS = ["array", "comparator", "sampler_hold", "sampler_droop", "sampler_track"]
+BLOCK_DECKS = {
+    "array": "benches/array.sp",
+    "comparator": "benches/comparator.sp",
+    "sampler_hold": "benches/blocks/sampler_hold.sp",
+    "sampler_droop": "benches/blocks/sampler_droop.sp",
+    "sampler_track": "benches/blocks/sampler_track.sp",
+}
 # the circuit, the simulator settings and the decks that the terms come from; the scripts that read the runs are not
 # in the list
 SOURCE_PATTERNS = ["cells/*.spice", "layout/cdac.py", "checks/model_terms.toml"]
@@ -38,7 +44,7 @@ def say(text):
 def source_files(root=ROOT):
     """Every file that the terms were measured on, relative to the project's root, in a fixed order."""
     files = [path for pattern in SOURCE_PATTERNS for path in sorted(root.glob(pattern))]
-    files += [root / model_bench.DECKS[name] for name in BLOCK_DECKS]
+    files += [root / deck for deck in BLOCK_DECKS.values()]
     missing = [str(path) for path in files if not path.is_file()]
     if missing or not files:
         raise measure.MeasureError(f"source files missing: {missing or 'none matched'}")
@@ -115,7 +121,8 @@ def read_terms(path, corner, digests):
 
 def measure_terms(top, header, netlist, vrefp, vrefn, vcm):
     """The block runs at this corner, and the terms read from them."""
-    runs = model_bench.Runs(BLOCK_DECKS, top, header, netlist, workers=WORKERS)
+    runs = deck_runs.Runs({name: (deck, None) for name, deck in BLOCK_DECKS.items()}, top, header, netlist,
+                          workers=WORKERS)
     try:
         runs.wait_for(BLOCK_DECKS)
     finally:

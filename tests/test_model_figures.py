@@ -3,12 +3,14 @@
 import math
 import os
 import sys
+from pathlib import Path
 
 import numpy
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
 import array_figures  # noqa: E402
+import deck_runs  # noqa: E402
 import measure  # noqa: E402
 import model_bench  # noqa: E402
 import model_figures  # noqa: E402
@@ -340,15 +342,37 @@ def test_worst_magnitude_in_either_order():
 # decks of the model bench
 
 def test_deck_reads_project_files_and_leaves_out_the_netlist_cells():
-    lines = list(model_bench.deck_lines(model_bench.Path(CASES, "deck", "top.sp"), {"block"}))
+    lines = list(deck_runs.deck_lines(Path(CASES, "deck", "top.sp"), {"block"}))
     text = "\n".join(lines)
     assert lines[0] == "Title of a test deck"
     assert ".subckt top_cell a b" in text
     assert ".subckt block" not in text
-    assert "$ROOT" not in text and f"{model_bench.ROOT}/build/cosim/controller.so" in text
+    assert "$ROOT" not in text and f"{deck_runs.ROOT}/build/cosim/controller.so" in text
     assert ".end" not in lines and ".endc" in lines
+
+
+def test_convert_deck_stops_after_the_inputs_across_the_span():
+    lines = (Path(deck_runs.ROOT) / model_bench.CONVERT_DECK).read_text().splitlines()
+    assert ".param nconv = 14" in lines
+    edited = model_bench.convert_edit(lines)
+    assert f".param nconv = {model_bench.DC_INPUTS}" in edited and ".param nconv = 14" not in edited
+    assert edited[0] == ".save v(trim3) v(trim2) v(trim1) v(trim0)"
+    # the trim code is written inside the control section, after the run
+    trim = edited.index("wrdata convert_trim.txt v(trim3) v(trim2) v(trim1) v(trim0)")
+    assert edited.index("run") < trim < edited.index(".endc")
+    assert len(edited) == len(lines) + 2
+
+
+def test_convert_deck_without_one_nconv_fails():
+    lines = ["* deck", ".param nconv = 14", ".control", "run", ".endc"]
+    with pytest.raises(measure.MeasureError, match="nconv 2 times"):
+        model_bench.convert_edit(lines[:2] + lines[1:])
+    with pytest.raises(measure.MeasureError, match="nconv 0 times"):
+        model_bench.convert_edit([line for line in lines if "nconv" not in line])
+    with pytest.raises(measure.MeasureError, match="no .endc"):
+        model_bench.convert_edit(lines[:-1])
 
 
 def test_deck_with_a_missing_include_fails():
     with pytest.raises(measure.MeasureError, match="no_such_file.spice"):
-        list(model_bench.deck_lines(model_bench.Path(CASES, "deck", "missing.sp"), set()))
+        list(deck_runs.deck_lines(Path(CASES, "deck", "missing.sp"), set()))

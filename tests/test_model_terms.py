@@ -24,7 +24,7 @@ def known_terms():
 def project(root):
     """A project folder with one file of each source pattern and the five block decks."""
     for name in ["cells/comparator.spice", "cells/sampler.spice", "layout/cdac.py", "checks/model_terms.toml",
-                 *(model_terms.model_bench.DECKS[deck] for deck in model_terms.BLOCK_DECKS)]:
+                 *model_terms.BLOCK_DECKS.values()]:
         path = root / name
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(f"* {name}\n")
