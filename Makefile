@@ -92,7 +92,7 @@ datasheet:
 
 # terms of the real-number model at each corner of the sign-off, kept out of CI
 # Each corner's block runs go to build/model-terms/CORNER and its terms to model/terms/CORNER.txt, which is committed.
-# The model bench fails where a circuit or block deck file has changed since, until this target runs again.
+# The model bench fails where a file that the terms came from has changed since, until this target runs again.
 MODEL_TERM_CORNERS := typical slow_cold fast_hot
 MODEL_TERMS_RUN ?= make model-terms on $(shell git rev-parse --short HEAD)
 

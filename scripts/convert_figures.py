@@ -10,18 +10,11 @@ MIDSCALE_LSB = [-1.25, -0.75, -5 / 12, -3 / 12, -1 / 12, 1 / 12, 3 / 12, 5 / 12,
 TOLERANCE_LSB = 0.01
 
 
-def sampled_volts(record, valid_time, period):
-    """The differential input at the sampling edge of the conversion whose code is valid at valid_time."""
-    sampled = valid_time - 10 * period
-    return (measure.value_at(record["time"], record["vinp_s"], sampled)
-            - measure.value_at(record["time"], record["vinn_s"], sampled))
-
-
 def span_figures(record, found, period):
     """Codes and best-fit line of the inputs across the span; whether the codes rise, or None where one saturated."""
     inputs, codes = [], []
     for index, (valid_time, code) in enumerate(found):
-        volts = sampled_volts(record, valid_time, period)
+        volts = measure.sampled_difference(record, measure.sampling_time(valid_time, period))
         inputs.append(volts)
         codes.append(code)
         print(f"input {index}: {volts * 1e3:8.2f} mV  code {code}")
@@ -42,7 +35,7 @@ def midscale_figures(record, found, period):
     """Codes of the inputs about zero, each checked against its level, and the codes that none produced."""
     codes = []
     for index, ((valid_time, code), expected) in enumerate(zip(found, MIDSCALE_LSB), INPUTS):
-        offset = sampled_volts(record, valid_time, period) / measure.LSB_VOLTS
+        offset = measure.sampled_difference(record, measure.sampling_time(valid_time, period)) / measure.LSB_VOLTS
         if abs(offset - expected) > TOLERANCE_LSB:
             raise measure.MeasureError(f"conversion {index} sampled {offset:+.3f} LSB where {expected:+.3f} LSB "
                                        f"was expected")

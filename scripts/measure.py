@@ -236,6 +236,8 @@ def falling_edges(times, values, threshold):
 
 
 CLOCK_PERIOD = 1 / 576e3
+# data and valid change 10 clocks after the sampling edge of their conversion
+SAMPLE_TO_VALID_CLOCKS = 10
 
 
 def conversions(record, bits, period=CLOCK_PERIOD, threshold=0.6):
@@ -246,6 +248,16 @@ def conversions(record, bits, period=CLOCK_PERIOD, threshold=0.6):
         if when <= record["time"][-1]:
             found.append((rise, code_at(record, bits, when, threshold)))
     return found
+
+
+def sampling_time(valid_time, period=CLOCK_PERIOD):
+    """The sampling edge of the conversion whose code became valid at valid_time."""
+    return valid_time - SAMPLE_TO_VALID_CLOCKS * period
+
+
+def sampled_difference(record, when):
+    """The differential input vinp_s - vinn_s of a record at the time when."""
+    return value_at(record["time"], record["vinp_s"], when) - value_at(record["time"], record["vinn_s"], when)
 
 
 def extremes_in_windows(times, signals, windows):

@@ -63,9 +63,7 @@ def transistor_conversions(folder):
         raise measure.MeasureError(f"{len(found)} transistor conversions where {DC_INPUTS} were expected")
     inputs, codes = [], []
     for valid_time, code in found:
-        sampled = valid_time - 10 * measure.CLOCK_PERIOD
-        inputs.append(measure.value_at(record["time"], record["vinp_s"], sampled)
-                      - measure.value_at(record["time"], record["vinn_s"], sampled))
+        inputs.append(measure.sampled_difference(record, measure.sampling_time(valid_time)))
         codes.append(code)
     trim = measure.code_at(trims, TRIM_NAMES, found[0][0], 0.6)
     return inputs, codes, trim

@@ -1,11 +1,12 @@
 """Model terms: the transistor block runs that set the real-number model's parameters at one corner.
 
 `make model-terms` runs this command under the sign-off at each corner of the converter's sign-off and copies each
-corner's terms to model/terms/CORNER.txt. The model bench reads that file and fails where a circuit or deck file
-that the terms were measured on has changed since.
+corner's terms to model/terms/CORNER.txt. The model bench reads that file and fails where a circuit, deck, setting or
+script file that the terms came from has changed since.
 """
 
 import hashlib
+import math
 import os
 import time
 from pathlib import Path
@@ -25,9 +26,11 @@ BLOCK_DECKS = {
     "sampler_droop": "benches/blocks/sampler_droop.sp",
     "sampler_track": "benches/blocks/sampler_track.sp",
 }
-# the circuit, the simulator settings and the decks that the terms come from; the scripts that read the runs are not
-# in the list
-SOURCE_PATTERNS = ["cells/*.spice", "layout/cdac.py", "checks/model_terms.toml"]
+# the circuit, the simulator settings, the decks and the scripts that write the decks and read the runs: the files that
+# the terms come from
+SOURCE_PATTERNS = ["cells/*.spice", "layout/cdac.py", "checks/model_terms.toml", "scripts/model_terms.py",
+                   "scripts/deck_runs.py", "scripts/array_figures.py", "scripts/sampler_track_figures.py",
+                   "scripts/model_figures.py", "scripts/measure.py"]
 # parameters that the block runs set; the rest belong to the corner or the netlist and are set by the model bench
 TERM_KEYS = (["gain", "offset_mv", "noise_mv", "trim_reference", "track_delay_ns", "track_curve_ns_per_v2",
               "droop_linear", "droop_cubic_per_v2", "decision_loss", "decision_loss_cubic_per_v2"]
@@ -72,7 +75,7 @@ def write_terms(path, terms, corner, digests, run_name):
              *(f"source {name} {digest}" for name, digest in digests.items())]
     for key in TERM_KEYS + NOTE_KEYS:
         value = float(terms[key])
-        if value != value or value in (float("inf"), float("-inf")):
+        if not math.isfinite(value):
             raise measure.MeasureError(f"term {key} is {value}")
         lines.append(f"{key} {int(value)}" if key == "trim_reference" else f"{key} {value:.9g}")
     Path(path).write_text("\n".join(lines) + "\n")
@@ -98,8 +101,8 @@ def read_terms(path, corner, digests):
                 terms[words[0]] = float(words[1])
             except ValueError:
                 raise measure.MeasureError(f"{path}:{number}: '{words[1]}' is no number") from None
-            if terms[words[0]] != terms[words[0]]:
-                raise measure.MeasureError(f"{path}:{number}: {words[0]} is no number")
+            if not math.isfinite(terms[words[0]]):
+                raise measure.MeasureError(f"{path}:{number}: {words[0]} is no finite number")
         else:
             raise measure.MeasureError(f"{path}:{number}: unread line '{line}'")
     for key in CORNER_KEYS:

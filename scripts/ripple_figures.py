@@ -30,7 +30,7 @@ def main():
     found = found[:2 * OFFSETS]
 
     # find each sampling edge, ten clocks before its valid
-    sampled = [valid_time - 10 * period for valid_time, _ in found]
+    sampled = [measure.sampling_time(valid_time, period) for valid_time, _ in found]
 
     # find the ripple onset against the supply at the first sampling edge, after the power-up ramp
     onset = measure.first_departure(record["time"], record["vdd_s"], sampled[0], 5e-3)
@@ -44,8 +44,7 @@ def main():
     # read the input and ripple phase of each conversion
     quiet, disturbed = [], []
     for index, ((_, code), when) in enumerate(zip(found, sampled)):
-        volts = (measure.value_at(record["time"], record["vinp_s"], when)
-                 - measure.value_at(record["time"], record["vinn_s"], when))
+        volts = measure.sampled_difference(record, when)
         offset = volts / measure.LSB_VOLTS
         line = f"conversion {index}: input {1e3 * volts:+.4f} mV ({offset:.3f} LSB), code {code}"
         if index < OFFSETS:

@@ -28,7 +28,7 @@ def main():
     if len(found) < CONVERSIONS:
         raise measure.MeasureError(f"{len(found)} conversions finished where {CONVERSIONS} were expected")
     found = found[:CONVERSIONS]
-    phases = [2 * math.pi * frequency * (valid_time - 10 * period) for valid_time, _ in found]
+    phases = [2 * math.pi * frequency * measure.sampling_time(valid_time, period) for valid_time, _ in found]
     codes = [code for _, code in found]
     for index, code in enumerate(codes):
         print(f"conversion {index}: code {code}")

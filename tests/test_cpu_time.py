@@ -44,14 +44,16 @@ def test_sleeping_child_counts_as_wall_only():
 
 
 def test_grandchildren_count_whole():
-    # two grandchildren side by side: the CPU time of both, whatever the machine's load does to the wall time
+    # two grandchildren side by side, each spinning 0.6 s and sleeping 1.5 s: the CPU time of both, and a wall time
+    # under the 4.2 s that one after the other would take, which the sleeps keep clear of the machine's load
+    child = SPIN.format(seconds=0.6) + "time.sleep(1.5)\n"
     code = ("import subprocess, sys\n"
-            f"children = [subprocess.Popen({spin(0.6)!r}) for _ in range(2)]\n"
+            f"children = [subprocess.Popen([sys.executable, '-c', {child!r}]) for _ in range(2)]\n"
             "sys.exit(max(child.wait() for child in children))\n")
     status, wall, user, system = cpu_time.timed([sys.executable, "-c", code])
     assert status == 0
     assert 1.15 <= user + system <= 1.8
-    assert wall >= 0.55
+    assert 2.05 <= wall < 3.6
 
 
 def test_summary_reads_user_plus_system():

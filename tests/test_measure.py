@@ -321,3 +321,21 @@ def test_falling_edges_interpolate_and_ignore_rises():
     times = [0, 1, 2, 3, 4]
     values = [1.2, 0, 0, 1.2, 0]
     assert measure.falling_edges(times, values, 0.6) == pytest.approx([0.5, 3.5])
+
+
+def test_sampling_edge_lies_ten_clocks_before_valid():
+    period = measure.CLOCK_PERIOD
+    assert measure.sampling_time(100 * period) == pytest.approx(90 * period)
+    assert measure.sampling_time(30e-6, 1e-6) == pytest.approx(20e-6)
+
+
+def test_sampled_difference_is_p_less_n_at_the_time_given():
+    # vinp rises and vinn falls, so the difference doubles the step and its sign follows p
+    record = {"time": [0.0, 1e-6, 2e-6], "vinp_s": [0.6, 0.7, 0.8], "vinn_s": [0.6, 0.5, 0.4]}
+    assert measure.sampled_difference(record, 1e-6) == pytest.approx(0.2)
+    assert measure.sampled_difference(record, 1.5e-6) == pytest.approx(0.3)
+    assert measure.sampled_difference(record, 0.0) == pytest.approx(0.0)
+    with pytest.raises(KeyError):
+        measure.sampled_difference({"time": [0.0, 1e-6], "vinp_s": [0.6, 0.7]}, 0.5e-6)
+    with pytest.raises(measure.MeasureError, match="outside the record"):
+        measure.sampled_difference(record, 3e-6)

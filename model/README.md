@@ -10,9 +10,10 @@ change parameters during a run, call the `load_parameters` task with a new file,
 
 `make model-terms` measures the terms on transistor runs of the block benches at each corner of the sign-off
 (`scripts/model_terms.py`, under `signoff sim checks/model_terms.toml terms`) and writes `terms/CORNER.txt`, which
-are generated files. Each names the digests of the cell netlists, the array's layout script, the simulator settings
-and the block decks that it was measured on, and the model bench fails where one of those files has changed since. The corner's references,
-temperature and seed, and the top-plate capacitance of the extracted array, come from the sign-off's run.
+are generated files. Each names the digests of the cell netlists, the array's layout script, the simulator settings,
+the block decks and the scripts that write the decks and read the runs, and the model bench fails where one of those
+files has changed since. The corner's references, temperature and seed, and the top-plate capacitance of the
+extracted array, come from the sign-off's run.
 
 The input is the differential voltage `vin` with its time derivative `vin_slope` (V/s). Drive `vin_slope` with the
 input's slope at the sampling instant, or with zero for an input that is held over the conversion.

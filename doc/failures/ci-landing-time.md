@@ -30,7 +30,7 @@ long runs started late, and two benches spent time on circuits that their measur
 ## Fix
 - The model's terms are measured by `make model-terms` (`scripts/model_terms.py` under `signoff sim
   checks/model_terms.toml terms`) and committed in `model/terms/CORNER.txt`, with the digests of the cells, the
-  array's layout script, the simulator settings and the block decks they came from. The model bench fails where
+  array's layout script, the simulator settings, the block decks and the scripts that read the runs. The model bench fails where
   one of those files has changed, and runs only the convert deck up to its fourth conversion.
 - The ten inputs about zero follow the four inputs in the convert deck, so the row midscale_missing_codes reads
   the convert bench and its runs start with the first.
