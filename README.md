@@ -129,8 +129,9 @@ to 1772 s each), the three ripple runs (up to 1570 s), the twelve calibration ru
 bench's run (807 s beside a 276 s flow). The machine's speed varies about twofold from day to day: the CI run of the
 try before, with the same converter runs, took 6910 s and 51,254 s of CPU here, and the landing machine stopped it at
 7200 s. The failure note "CI past the landing's two hours" gives what was done twice before, and how it was removed.
-The CI run of d02da46, whose model bench and terms share their deck runner since, took 2866 s and 22,082 s of CPU on
-the same day and gave every figure of the table again.
+The CI runs of d02da46 (model bench and terms on one deck runner) and bdc9c05 (one sampling instant in
+`measure.py`, terms guarded by the scripts that read them) took 2866 s and 22,082 s, and 2929 s and 22,602 s of CPU,
+on the same day, and gave every figure of the table again.
 
 Everything not yet met is listed, with its reason, in `signoff/pending`.
 

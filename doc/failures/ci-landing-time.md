@@ -46,8 +46,8 @@ long runs started late, and two benches spent time on circuits that their measur
   with the same codes.
 
 The CI run of c033eac took 2799 s of wall time and 21,543 s of CPU here on 2026-12-27 and passed, with every figure
-equal to that of the try before, and the CI run of d02da46 took 2866 s and 22,082 s with the same figures. Most of the
-drop from 51,254 s is the machine's speed on the day. The whole-converter runs are 84% of the converter
-configuration's run time, and no simulator setting that makes a clock cheaper has finished every run ("Whole-converter
-runs stopped at clock edges with NaN"). So the CI stays far over 4 hours of CPU, and on a slow day a landing machine
-like the last one would again need close to its two hours.
+equal to that of the try before, and the CI runs of d02da46 and bdc9c05 took 2866 s and 22,082 s, and 2929 s and
+22,602 s, with the same figures. Most of the drop from 51,254 s is the machine's speed on the day. The whole-converter
+runs are 84% of the converter configuration's run time, and no simulator setting that makes a clock cheaper has
+finished every run ("Whole-converter runs stopped at clock edges with NaN"). So the CI stays far over 4 hours of CPU,
+and on a slow day a landing machine like the last one would again need close to its two hours.
